@@ -1,0 +1,48 @@
+# dhole-biquad build
+
+BLOCKS := ota_stage test_pair core bias dac follower squarer dhole_biquad
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+PYTHON ?= python3
+CONFIG := signoff/biquad.toml
+
+.PHONY: all schematics netlists rtl sim test unit signoff clean
+
+all: schematics netlists rtl
+
+# schematics and symbols, typed out from xschem/blocks
+schematics: $(foreach b,$(BLOCKS),xschem/$(b).sch)
+
+xschem/%.sch xschem/%.sym: xschem/blocks/%.tcl xschem/draw.tcl
+	tclsh xschem/draw.tcl $< xschem
+
+# netlists, one file a block with every subcircuit under it
+netlists: $(foreach b,$(BLOCKS),build/$(b).spice)
+
+build/%.spice: xschem/%.sch $(foreach b,$(BLOCKS),xschem/$(b).sch xschem/$(b).sym) | build/.xschem
+	HOME=$(CURDIR)/build $(XSCHEM) -o build -N $*.spice $<
+	test -s $@
+
+build/.xschem:
+	mkdir -p build/.xschem
+
+# counter for ngspice's d_cosim
+rtl: build/freq_counter.vvp
+
+build/freq_counter.vvp: rtl/freq_counter.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# the ac bench at typical
+sim: all
+	signoff sim $(CONFIG) ac --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit signoff
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
