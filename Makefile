@@ -1,6 +1,7 @@
 # dhole-biquad build
 
 BLOCKS := ota_stage test_pair core bias dac follower squarer dhole_biquad
+DRAWN := $(patsubst xschem/blocks/%.tcl,%,$(wildcard xschem/blocks/*.tcl))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
@@ -18,7 +19,7 @@ xschem/%.sch xschem/%.sym: xschem/blocks/%.tcl xschem/draw.tcl
 # netlists, one file a block with every subcircuit under it
 netlists: $(foreach b,$(BLOCKS),build/$(b).spice)
 
-build/%.spice: xschem/%.sch $(foreach b,$(BLOCKS),xschem/$(b).sch xschem/$(b).sym) | build/.xschem
+build/%.spice: xschem/%.sch $(foreach b,$(DRAWN),xschem/$(b).sch xschem/$(b).sym) | build/.xschem
 	HOME=$(CURDIR)/build $(XSCHEM) -o build -N $*.spice $<
 	test -s $@
 
@@ -26,11 +27,16 @@ build/.xschem:
 	mkdir -p build/.xschem
 
 # counter for ngspice's d_cosim
-rtl: build/freq_counter.vvp
+rtl: build/freq_counter.vvp build/freq_counter_cosim.vvp
 
 build/freq_counter.vvp: rtl/freq_counter.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the wrapper holds each input through the bridges' unknown band
+build/freq_counter_cosim.vvp: rtl/freq_counter_cosim.sv rtl/freq_counter.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # the ac bench at typical
 sim: all
