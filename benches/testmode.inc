@@ -1,5 +1,6 @@
 * Tester sequence in test mode with freq_counter acting: normal mode first, test_en at 0.5 us,
 * start 2.5 us later on the 10 MHz reference, gate of 64 periods, 11 us in all.
+* Icarus under d_cosim runs once a session, so a deck that includes this runs no other analysis.
 
 .param t_en=0.5u
 
@@ -18,8 +19,10 @@ adac [count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
 .model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
 .control
-save v(xdut.v2) v(clk_out) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
+save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
 tran 0.1n 11u
+meas tran iref_a find @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] at=0
+let iref_ua = abs(iref_a) * 1e6
 meas tran v2_pp pp v(xdut.v2) from=8u to=9u
 meas tran v2_mid avg v(xdut.v2) from=8u to=9u
 meas tran t90 when v(xdut.v2)=v2_mid+0.45*v2_pp rise=1 from=0.5u
@@ -30,9 +33,9 @@ let count = 0
 let bit = 1
 foreach node count0_a count1_a count2_a count3_a count4_a count5_a count6_a count7_a count8_a count9_a
   meas tran level find v($node) at=10.95u
-  let count = count + bit * (level > 0.5)
+  let count = count + bit * (level gt 0.5)
   let bit = bit * 2
 end
 let amplitude_mvpp = v2_pp * 1000
-print start_us done_us count amplitude_mvpp
+print iref_ua start_us done_us count amplitude_mvpp
 .endc

@@ -1,0 +1,83 @@
+# Deck runs shared by the osc and trim benches. Each run is one ngspice session in
+# $SIGNOFF_DIR, with the corner's header and the cells that signoff hands over.
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set env(PYTHONPATH) $root
+set gate_s 6.4e-6
+
+# ngspice lowers the case of sim_args, so the counter's image is linked into the run folder
+cd $dir
+file delete freq_counter_cosim.vvp
+file link -symbolic freq_counter_cosim.vvp [file join $root build freq_counter_cosim.vvp]
+set stream [open [file join $root benches testmode.inc]]
+set testmode [string map [list {$ROOT/build/freq_counter_cosim.vvp} ./freq_counter_cosim.vvp {$ROOT} $root] [read $stream]]
+close $stream
+
+set fixture "
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/build/dhole_biquad.spice
+.include $root/benches/common.inc
+vsrc vsig 0 dc {vcm_in} ac 1"
+
+proc spice {name body} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set stream [open $deck w]
+    puts $stream "* dhole-biquad tester run, $name"
+    puts $stream $body
+    puts $stream ".end"
+    close $stream
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        error "ngspice failed on $name; see $log"
+    }
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|already run} $line]} {
+            error "ngspice reported '$line' in $name; see $log"
+        }
+    }
+    return $text
+}
+
+proc value {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> number] || ![string is double -strict $number]} {
+        error "no value '$name = number' in the log"
+    }
+    return $number
+}
+
+# test mode at a code with freq_counter acting; extra lines may change temperature or supply
+proc count_run {name code {extra ""}} {
+    global fixture testmode gate_s
+    set text [spice $name "$fixture\n$extra\n.param code=$code\n$testmode"]
+    set result [dict create]
+    foreach figure {iref_ua start_us done_us count amplitude_mvpp} {
+        dict set result $figure [value $text $figure]
+    }
+    dict set result frequency [expr {[dict get $result count] / (2.0 * $gate_s)}]
+    return $result
+}
+
+# normal-mode response at a code: f0_mhz, f3db_mhz, peaking_db, gain_db
+proc ac_run {name code} {
+    global fixture dir
+    spice $name "$fixture
+.param code=$code
+vten test_en 0 0
+.control
+op
+ac dec 100 100k 200meg
+write [file join $dir $name.raw] v(vsig) v(xdut.v2) v(vout)
+.endc"
+    set text [exec python3 -m meas.ac [file join $dir $name.raw] --in v(vsig) --mid v(xdut.v2) --out v(vout)]
+    set result [dict create]
+    foreach figure {f0_mhz f3db_mhz peaking_db gain_db} {
+        dict set result $figure [value $text $figure]
+    }
+    return $result
+}
