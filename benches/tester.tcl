@@ -52,9 +52,10 @@ proc value {text name} {
 }
 
 # test mode at a code with freq_counter acting; extra lines may change temperature or supply
+# The tester has no analog source, so vin sits at 0 V behind the 1 kOhm.
 proc count_run {name code {extra ""}} {
     global fixture testmode gate_s
-    set text [spice $name "$fixture\n$extra\n.param code=$code\n$testmode"]
+    set text [spice $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$testmode"]
     set result [dict create]
     foreach figure {iref_ua start_us done_us count amplitude_mvpp} {
         dict set result $figure [value $text $figure]

@@ -1,0 +1,60 @@
+block core "single-OTA biquad core"
+
+pin vin in
+pin vcm in
+pin ibias in
+pin test_en in
+pin v2 out
+pin vdd inout
+pin vss inout
+
+# bias
+nfet Mdiode nfet_01v8_lvt {D ibias G ibias S vss B vss} {W 4.9 L 0.5 nf 2} "reference for every tail, f0 20.0 MHz at tt"
+
+# stages
+sub xa ota_stage {inp vi inn v2 out v1 nbias ibias pcas pcas_a ncas ncas_a vdd vdd vss vss} "stage a"
+sub xb ota_stage {inp v1 inn v2 out v2 nbias ibias pcas pcas_b ncas ncas_b vdd vdd vss vss} "stage b"
+sub xt test_pair {v2 v2 vcm vcm nbias ibias pcas pcas_b en dly en_b dly_b vdd vdd vss vss} "test pair"
+
+# integrating capacitors
+mim C1_0 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_1 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_2 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_3 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_4 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_5 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_6 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C1_7 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
+mim C2_0 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
+mim C2_1 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
+mim C2_2 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
+mim C2_3 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
+mim Cvcm_0 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
+mim Cvcm_1 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
+mim Cvcm_2 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
+mim Cvcm_3 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
+
+# wiring
+mim Cwire1 {c0 v1 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
+mim Cwire2 {c0 v2 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
+
+# input gates
+nfet Mvin_n nfet_01v8_lvt {D vi G en_b S vin B vss} {W 10 L 0.15 nf 2} "off at VGS 0 with vin at 0 V"
+pfet Mvin_p pfet_01v8_lvt {D vi G en S vin B vdd} {W 20 L 0.35 nf 4} "Ron below 500 Ohm at slow"
+nfet Mvcm_n nfet_03v3_nvt {D vi G en S vcm B vss} {W 10 L 0.5 nf 2} "native, on at 0.9 V at slow"
+pfet Mvcm_p pfet_01v8_lvt {D vi G en_b S vcm B vdd} {W 2 L 0.35 nf 1} "vcm is static"
+
+# test mode control
+pfet Minv1_p pfet_01v8 {D en_b G test_en S vdd B vdd} {W 2 L 0.15 nf 1} ""
+nfet Minv1_n nfet_01v8 {D en_b G test_en S vss B vss} {W 1 L 0.15 nf 1} ""
+pfet Minv2_p pfet_01v8 {D en G en_b S vdd B vdd} {W 2 L 0.15 nf 1} ""
+nfet Minv2_n nfet_01v8 {D en G en_b S vss B vss} {W 1 L 0.15 nf 1} ""
+rhp Rdelay {P en M rc B vss} {W 0.35 L 200} "settling delay with Cdelay"
+mim Cdelay {c0 rc c1 vss} {W 20 L 20 MF 1} "150 ns with Rdelay"
+pfet Minv3_p pfet_01v8 {D dly_b G rc S vdd B vdd} {W 1 L 0.15 nf 1} ""
+nfet Minv3_n nfet_01v8 {D dly_b G rc S vss B vss} {W 0.5 L 0.15 nf 1} ""
+pfet Minv4_p pfet_01v8 {D dly G dly_b S vdd B vdd} {W 2 L 0.15 nf 1} ""
+nfet Minv4_n nfet_01v8 {D dly G dly_b S vss B vss} {W 1 L 0.15 nf 1} ""
+pfet Minv5_p pfet_01v8 {D kick G dly_b S vdd B vdd} {W 2 L 0.15 nf 1} ""
+nfet Minv5_n nfet_01v8 {D kick G dly_b S vss B vss} {W 1 L 0.15 nf 1} ""
+mim Ckick {c0 v1 c1 kick} {W 4.85 L 4.85 MF 1} "22 mV step on v1"
