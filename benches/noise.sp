@@ -10,8 +10,9 @@ vten test_en 0 0
 op
 let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 print iref_ua
-noise v(vout) vsrc dec 50 100k 40meg
+noise v(vout) vsrc dec 50 100k 40meg 1
 setplot noise2
 let vout_uvrms = onoise_total * 1e6
 print vout_uvrms
+write noise.raw all
 .endc

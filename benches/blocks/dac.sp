@@ -1,0 +1,50 @@
+* dac block bench: output current at every code, steps and span
+
+* corner
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param supply=1.8
+
+.include ../../build/dac.spice
+
+Vdd vdd 0 {supply}
+Iin vdd iin 5u
+
+* the core's reference diode
+Viout iout core 0
+XMcore core core 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.9 nf=2 ad=0.7105 as=1.421 pd=5.48 ps=10.96
+
+* code pins at CMOS levels, from the swept code value
+Vcode value 0 0
+Bc0 code0 0 v = {supply} * (floor((v(value) + 0.25) / 1) - 2 * floor((v(value) + 0.25) / 2))
+Bc1 code1 0 v = {supply} * (floor((v(value) + 0.25) / 2) - 2 * floor((v(value) + 0.25) / 4))
+Bc2 code2 0 v = {supply} * (floor((v(value) + 0.25) / 4) - 2 * floor((v(value) + 0.25) / 8))
+Bc3 code3 0 v = {supply} * (floor((v(value) + 0.25) / 8) - 2 * floor((v(value) + 0.25) / 16))
+Bc4 code4 0 v = {supply} * (floor((v(value) + 0.25) / 16) - 2 * floor((v(value) + 0.25) / 32))
+Bc5 code5 0 v = {supply} * (floor((v(value) + 0.25) / 32) - 2 * floor((v(value) + 0.25) / 64))
+
+Xdac iin iout code0 code1 code2 code3 code4 code5 vdd 0 dac
+
+.control
+set num_threads=1
+
+* every code in one sweep
+dc Vcode 0 63 1
+let iout = i(Viout)
+let iout_ua = iout * 1e6
+print iout_ua
+
+let step_pct = (iout[1,63] / iout[0,62] - 1) * 100
+print step_pct
+let step_max = vecmax(step_pct)
+let step_min = vecmin(step_pct)
+let ratio = iout[63] / iout[0]
+let iout0_ua = iout[0] * 1e6
+let iout36_ua = iout[36] * 1e6
+let iout63_ua = iout[63] * 1e6
+let vcore63 = v(core)[63]
+let idd36_ua = -i(Vdd)[36] * 1e6
+let idd63_ua = -i(Vdd)[63] * 1e6
+print step_max step_min ratio iout0_ua iout36_ua iout63_ua vcore63 idd36_ua idd63_ua
+.endc
+.end

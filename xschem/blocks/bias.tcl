@@ -1,0 +1,32 @@
+block bias "constant-gm reference, vcm divider"
+
+pin iref out
+pin ifol out
+pin vcm out
+pin vdd inout
+pin vss inout
+
+# beta multiplier
+nfet M1 nfet_01v8_lvt {D ng G ng S vss B vss} {W 1.2 L 0.5 nf 1} "OTA pair current density at 5 uA"
+nfet M2a nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
+nfet M2b nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
+nfet M2c nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
+nfet M2d nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
+pfet Mp1 pfet_01v8_lvt {D ng G pg S vdd B vdd} {W 6 L 2 nf 3} "long for supply rejection"
+pfet Mp2 pfet_01v8_lvt {D pg G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1"
+
+# sets the current, gm1 = 1/R
+rhp Rset {P rs M vss B vss} {W 1.41 L 65.7} "retune L for f0"
+
+# outputs
+pfet MREF pfet_01v8_lvt {D iref G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1, 5 uA to the DAC"
+pfet Mfol pfet_01v8_lvt {D ifol G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1, 5 uA to the follower"
+
+# start-up
+pfet Msense pfet_01v8_lvt {D sn G pg S vdd B vdd} {W 2 L 2 nf 1} "a third of Mp1, outpulls Mpull"
+nfet Mpull nfet_01v8 {D sn G vcm S vss B vss} {W 0.42 L 10 nf 1} "weak, below 1 uA"
+pfet Mkick pfet_01v8 {D ng G sn S vdd B vdd} {W 1 L 1 nf 1} "off once sn is high"
+
+# common mode
+rhp Rtop {P vdd M vcm B vss} {W 0.35 L 200} "200 kOhm"
+rhp Rbottom {P vcm M vss B vss} {W 0.35 L 200} "200 kOhm"
