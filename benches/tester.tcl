@@ -60,6 +60,11 @@ proc count_run {name code {extra ""}} {
     foreach figure {iref_ua start_us done_us count amplitude_mvpp} {
         dict set result $figure [value $text $figure]
     }
+    # A run that settles without oscillating still ends its gate and may count a few
+    # start-up edges; its start time and count mean nothing, so it fails here.
+    if {[dict get $result amplitude_mvpp] < 20} {
+        error "no steady oscillation in $name: v2 swings [dict get $result amplitude_mvpp] mVpp from 8 to 9 us"
+    }
     dict set result frequency [expr {[dict get $result count] / (2.0 * $gate_s)}]
     return $result
 }

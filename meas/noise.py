@@ -12,6 +12,14 @@ TOTAL = "onoise_total"
 GENERATOR = re.compile(r"^(?P<device>.+)\.(?P<generator>id|1overf|rd|rs|rg|rbody|rhead|igs|igd|igb|corl|ibd|ibs|rgeo)$")
 
 
+def bare(name):
+    """Vector name without the v(...) that ngspice's HSPICE-compatible mode writes around it."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
 def device_of(name):
     """Device behind one integrated noise vector, without its generator suffix."""
     body = name.lower()[len(TOTAL):].lstrip("._")
@@ -30,9 +38,17 @@ def block_of(device):
 
 def contributions(names, values):
     """Integrated noise by device and by block, in volts rms, largest first."""
-    devices = {}
+    terms = {}
     for name, value in zip(names, values):
-        if not name.lower().startswith(TOTAL) or name.lower() == TOTAL:
+        name = bare(name)
+        if name.startswith(TOTAL) and name != TOTAL:
+            terms[name] = value
+    # ngspice writes a device's own total beside its generators (m1, m1.id, m1.1overf;
+    # rsrc, rsrc_thermal); a vector under another vector's name is counted in that one.
+    parents = set(terms)
+    devices = {}
+    for name, value in terms.items():
+        if any(name[:cut] in parents for cut in range(len(TOTAL) + 1, len(name)) if name[cut] in "._"):
             continue
         if not math.isfinite(value):
             raise MeasurementError(f"noise vector {name} is {value}")
@@ -52,13 +68,13 @@ def contributions(names, values):
 
 
 def measure_file(path, count):
-    plots = [plot for plot in read_plots(path) if any(name.lower() == TOTAL for name in plot.names)]
+    plots = [plot for plot in read_plots(path) if any(bare(name) == TOTAL for name in plot.names)]
     if not plots:
         raise RawFileError(f"{path}: no plot holds {TOTAL}")
     plot = plots[-1]
     names = plot.names
     values = [float(abs(plot.vectors[name][-1])) for name in names]
-    total = values[[name.lower() for name in names].index(TOTAL)]
+    total = values[[bare(name) for name in names].index(TOTAL)]
     devices, blocks = contributions(names, values)
     for name, value in blocks:
         print(f"block {name}: {value * 1e6:.1f} uVrms")

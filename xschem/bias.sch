@@ -90,7 +90,7 @@ C {lab_pin.sym} 500 260 0 0 {name=l4_Mp2 lab=vdd}
 T {copy of Mp1} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 260 0 0 {name=Rset
 W=1.41
-L=65.7
+L=58.9
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_Rset lab=rs}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1460 230 0 0 {name=l3_MREF lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_MREF lab=vdd}
 T {copy of Mp1, 5 uA to the DAC} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 260 0 0 {name=Mfol
-W=6
+W=4.8
 L=2
 nf=3
 model=pfet_01v8_lvt
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1940 290 0 0 {name=l1_Mfol lab=ifol}
 C {lab_pin.sym} 1900 260 0 1 {name=l2_Mfol lab=pg}
 C {lab_pin.sym} 1940 230 0 0 {name=l3_Mfol lab=vdd}
 C {lab_pin.sym} 1940 260 0 0 {name=l4_Mfol lab=vdd}
-T {copy of Mp1, 5 uA to the follower} 1860 320 0 0 0.2 0.2 {}
+T {0.8 of Mp1, keeps the follower sink saturated at fast} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=Msense
 W=2
 L=2

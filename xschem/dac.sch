@@ -1227,7 +1227,7 @@ C {lab_pin.sym} 1940 5430 0 0 {name=l3_Mextra5_3 lab=vdd}
 C {lab_pin.sym} 1940 5460 0 0 {name=l4_Mextra5_3 lab=vdd}
 T {as Mmain5} 1860 5520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5720 0 0 {name=Mextra5
-W=2.043
+W=2.27
 L=2.1
 nf=1
 model=pfet_01v8_lvt
@@ -1236,7 +1236,7 @@ C {lab_pin.sym} 20 5750 0 0 {name=l1_Mextra5 lab=out5}
 C {lab_pin.sym} -20 5720 0 1 {name=l2_Mextra5 lab=extra5}
 C {lab_pin.sym} 20 5690 0 0 {name=l3_Mextra5 lab=vdd}
 C {lab_pin.sym} 20 5720 0 0 {name=l4_Mextra5 lab=vdd}
-T {the last 20% of the units} -60 5780 0 0 0.2 0.2 {}
+T {the last 21% of the units, set by the code 31 to 32 step} -60 5780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 5720 0 0 {name=Mcasd5
 W=8
 L=0.5

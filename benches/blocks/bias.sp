@@ -41,15 +41,9 @@ save i(Viref)
 tran 5n 20u
 let iref = i(Viref)
 meas tran ifinal avg iref from=19u to=20u
-let ilow = 0.98 * ifinal
-let ihigh = 1.02 * ifinal
-let thigh = 0
-meas tran tlow when iref=ilow cross=last
-meas tran thigh when iref=ihigh cross=last
-let settle_us = tlow * 1e6
-if thigh > tlow
-  let settle_us = thigh * 1e6
-end
+* last time that iref is outside 2% of its final value
+let outside = abs(iref / ifinal - 1) gt 0.02
+let settle_us = vecmax(time * outside) * 1e6
 print settle_us
 .endc
 .end

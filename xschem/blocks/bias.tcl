@@ -16,11 +16,11 @@ pfet Mp1 pfet_01v8_lvt {D ng G pg S vdd B vdd} {W 6 L 2 nf 3} "long for supply r
 pfet Mp2 pfet_01v8_lvt {D pg G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1"
 
 # sets the current, gm1 = 1/R
-rhp Rset {P rs M vss B vss} {W 1.41 L 65.7} "retune L for f0"
+rhp Rset {P rs M vss B vss} {W 1.41 L 58.9} "retune L for f0"
 
 # outputs
 pfet MREF pfet_01v8_lvt {D iref G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1, 5 uA to the DAC"
-pfet Mfol pfet_01v8_lvt {D ifol G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1, 5 uA to the follower"
+pfet Mfol pfet_01v8_lvt {D ifol G pg S vdd B vdd} {W 4.8 L 2 nf 3} "0.8 of Mp1, keeps the follower sink saturated at fast"
 
 # start-up
 pfet Msense pfet_01v8_lvt {D sn G pg S vdd B vdd} {W 2 L 2 nf 1} "a third of Mp1, outpulls Mpull"

@@ -87,7 +87,7 @@ for {set unit 0} {$unit < 4} {incr unit} {
 for {set unit 0} {$unit < 4} {incr unit} {
     pfet Mextra5_$unit pfet_01v8_lvt {D out5 G extra5 S vdd B vdd} {W 2.781 L 2.1 nf 1} "as Mmain5"
 }
-pfet Mextra5 pfet_01v8_lvt {D out5 G extra5 S vdd B vdd} {W 2.043 L 2.1 nf 1} "the last 20% of the units"
+pfet Mextra5 pfet_01v8_lvt {D out5 G extra5 S vdd B vdd} {W 2.27 L 2.1 nf 1} "the last 21% of the units, set by the code 31 to 32 step"
 pfet Mcasd5 pfet_01v8_lvt {D p5 G pcas S diode5 B vdd} {W 8 L 0.5 nf 2} "cascode, low overdrive"
 pfet Mcaso5 pfet_01v8_lvt {D iout G pcas S out5 B vdd} {W 12 L 0.5 nf 3} "cascode for 24 uA"
 pfet Mon5 pfet_01v8 {D extra5 G code5_b S p5 B vdd} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
