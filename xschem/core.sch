@@ -238,17 +238,17 @@ C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mvin_p lab=en}
 C {lab_pin.sym} 1460 1010 0 0 {name=l3_Mvin_p lab=vin}
 C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mvin_p lab=vdd}
 T {Ron below 500 Ohm at slow} 1380 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1920 1040 0 0 {name=Mvcm_n
-W=10
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1040 0 0 {name=Mvcm_n
+W=1
 L=0.5
-nf=2
-model=nfet_03v3_nvt
+nf=1
+model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 0 {name=l1_Mvcm_n lab=vi}
 C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mvcm_n lab=en}
 C {lab_pin.sym} 1940 1070 0 0 {name=l3_Mvcm_n lab=vcm}
 C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mvcm_n lab=vss}
-T {native, on at 0.9 V at slow} 1860 1100 0 0 0.2 0.2 {}
+T {standard VT, off with vi at 0 V in normal mode} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mvcm_p
 W=2
 L=0.35
@@ -259,7 +259,7 @@ C {lab_pin.sym} 20 1330 0 0 {name=l1_Mvcm_p lab=vi}
 C {lab_pin.sym} -20 1300 0 1 {name=l2_Mvcm_p lab=en_b}
 C {lab_pin.sym} 20 1270 0 0 {name=l3_Mvcm_p lab=vcm}
 C {lab_pin.sym} 20 1300 0 0 {name=l4_Mvcm_p lab=vdd}
-T {vcm is static} -60 1360 0 0 0.2 0.2 {}
+T {vcm is static, VSG 0.9 V passes it at slow} -60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1300 0 0 {name=Minv1_p
 W=2
 L=0.15

@@ -41,8 +41,8 @@ mim Cwire2 {c0 v2 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
 # input gates
 nfet Mvin_n nfet_01v8_lvt {D vi G en_b S vin B vss} {W 10 L 0.15 nf 2} "off at VGS 0 with vin at 0 V"
 pfet Mvin_p pfet_01v8_lvt {D vi G en S vin B vdd} {W 20 L 0.35 nf 4} "Ron below 500 Ohm at slow"
-nfet Mvcm_n nfet_03v3_nvt {D vi G en S vcm B vss} {W 10 L 0.5 nf 2} "native, on at 0.9 V at slow"
-pfet Mvcm_p pfet_01v8_lvt {D vi G en_b S vcm B vdd} {W 2 L 0.35 nf 1} "vcm is static"
+nfet Mvcm_n nfet_01v8 {D vi G en S vcm B vss} {W 1 L 0.5 nf 1} "standard VT, off with vi at 0 V in normal mode"
+pfet Mvcm_p pfet_01v8_lvt {D vi G en_b S vcm B vdd} {W 2 L 0.35 nf 1} "vcm is static, VSG 0.9 V passes it at slow"
 
 # test mode control
 pfet Minv1_p pfet_01v8 {D en_b G test_en S vdd B vdd} {W 2 L 0.15 nf 1} ""
