@@ -7,16 +7,17 @@ pin vdd inout
 pin vss inout
 
 # beta multiplier
-nfet M1 nfet_01v8_lvt {D ng G ng S vss B vss} {W 1.2 L 0.5 nf 1} "OTA pair current density at 5 uA"
-nfet M2a nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
-nfet M2b nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
-nfet M2c nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
-nfet M2d nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "one of four copies of M1"
+for {set unit 0} {$unit < 4} {incr unit} {
+    nfet M1_$unit nfet_01v8_lvt {D ng G ng S vss B vss} {W 1.2 L 0.5 nf 1} "four units, sets mismatch of iref"
+}
+for {set unit 0} {$unit < 16} {incr unit} {
+    nfet M2_$unit nfet_01v8_lvt {D pg G ng S rs B vss} {W 1.2 L 0.5 nf 1} "four times M1"
+}
 pfet Mp1 pfet_01v8_lvt {D ng G pg S vdd B vdd} {W 6 L 2 nf 3} "long for supply rejection"
 pfet Mp2 pfet_01v8_lvt {D pg G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1"
 
 # sets the current, gm1 = 1/R
-rhp Rset {P rs M vss B vss} {W 1.41 L 58.9} "retune L for f0"
+rhp Rset {P rs M vss B vss} {W 1.41 L 46.5} "retune L for f0"
 
 # outputs
 pfet MREF pfet_01v8_lvt {D iref G pg S vdd B vdd} {W 6 L 2 nf 3} "copy of Mp1, 5 uA to the DAC"
