@@ -54,14 +54,24 @@ proc value {text name} {
 # test mode at a code with freq_counter acting; extra lines may change temperature or supply
 # The tester has no analog source, so vin sits at 0 V behind the 1 kOhm.
 proc count_run {name code {extra ""}} {
-    global fixture testmode gate_s
-    set text [spice $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$testmode"]
+    global fixture testmode gate_s dir
+    set raw [file join $dir $name.raw]
+    set deck [string map [list {$RAW} $raw] $testmode]
+    set text [spice $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$deck"]
     set result [dict create]
-    foreach figure {iref_ua start_us done_us count amplitude_mvpp} {
+    foreach figure {iref_ua done_us count} {
         dict set result $figure [value $text $figure]
     }
+
+    # test_en rises at 0.5 us; the oscillation is taken as settled from 8 to 9 us
+    if {[catch {exec python3 -m meas.start $raw --node v(xdut.v2) --enable 0.5e-6 --settled 8e-6 9e-6} envelope]} {
+        error "no steady oscillation in $name: $envelope"
+    }
+    foreach figure {start_us amplitude_mvpp} {
+        dict set result $figure [value $envelope $figure]
+    }
     # A run that settles without oscillating still ends its gate and may count a few
-    # start-up edges; its start time and count mean nothing, so it fails here.
+    # start-up edges, so a swing below 20 mVpp fails as well.
     if {[dict get $result amplitude_mvpp] < 20} {
         error "no steady oscillation in $name: v2 swings [dict get $result amplitude_mvpp] mVpp from 8 to 9 us"
     }

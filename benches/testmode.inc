@@ -23,11 +23,7 @@ save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) 
 tran 0.1n 11u
 meas tran iref_a find @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] at=0
 let iref_ua = abs(iref_a) * 1e6
-meas tran v2_pp pp v(xdut.v2) from=8u to=9u
-meas tran v2_mid avg v(xdut.v2) from=8u to=9u
-meas tran t90 when v(xdut.v2)=v2_mid+0.45*v2_pp rise=1 from=0.5u
 meas tran t_done when v(done_a)=0.5 rise=1
-let start_us = (t90 - 0.5u) * 1e6
 let done_us = t_done * 1e6
 let count = 0
 let bit = 1
@@ -36,6 +32,6 @@ foreach node count0_a count1_a count2_a count3_a count4_a count5_a count6_a coun
   let count = count + bit * (level gt 0.5)
   let bit = bit * 2
 end
-let amplitude_mvpp = v2_pp * 1000
-print iref_ua start_us done_us count amplitude_mvpp
+print iref_ua done_us count
+write $RAW v(xdut.v2)
 .endc
