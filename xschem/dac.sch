@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode0_0 lab=diode0}
 C {lab_pin.sym} -20 0 0 1 {name=l2_Mdiode0_0 lab=iin}
 C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode0_0 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode0_0 lab=vss}
-T {one of nine units} -60 60 0 0 0.2 0.2 {}
+T {one of 9 units} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mmain0_0
 W=2.9
 L=2.1
@@ -48,7 +48,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_Mdiode0_1 lab=diode0}
 C {lab_pin.sym} 940 0 0 1 {name=l2_Mdiode0_1 lab=iin}
 C {lab_pin.sym} 980 30 0 0 {name=l3_Mdiode0_1 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mdiode0_1 lab=vss}
-T {one of nine units} 900 60 0 0 0.2 0.2 {}
+T {one of 9 units} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=Mmain0_1
 W=2.9
 L=2.1
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1940 -30 0 0 {name=l1_Mdiode0_2 lab=diode0}
 C {lab_pin.sym} 1900 0 0 1 {name=l2_Mdiode0_2 lab=iin}
 C {lab_pin.sym} 1940 30 0 0 {name=l3_Mdiode0_2 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l4_Mdiode0_2 lab=vss}
-T {one of nine units} 1860 60 0 0 0.2 0.2 {}
+T {one of 9 units} 1860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=Mmain0_2
 W=2.9
 L=2.1
@@ -92,7 +92,7 @@ C {lab_pin.sym} 500 230 0 0 {name=l1_Mdiode0_3 lab=diode0}
 C {lab_pin.sym} 460 260 0 1 {name=l2_Mdiode0_3 lab=iin}
 C {lab_pin.sym} 500 290 0 0 {name=l3_Mdiode0_3 lab=vss}
 C {lab_pin.sym} 500 260 0 0 {name=l4_Mdiode0_3 lab=vss}
-T {one of nine units} 420 320 0 0 0.2 0.2 {}
+T {one of 9 units} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 260 0 0 {name=Mmain0_3
 W=2.9
 L=2.1
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1460 230 0 0 {name=l1_Mdiode0_4 lab=diode0}
 C {lab_pin.sym} 1420 260 0 1 {name=l2_Mdiode0_4 lab=iin}
 C {lab_pin.sym} 1460 290 0 0 {name=l3_Mdiode0_4 lab=vss}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_Mdiode0_4 lab=vss}
-T {one of nine units} 1380 320 0 0 0.2 0.2 {}
+T {one of 9 units} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 260 0 0 {name=Mmain0_4
 W=2.9
 L=2.1
@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l1_Mdiode0_5 lab=diode0}
 C {lab_pin.sym} -20 520 0 1 {name=l2_Mdiode0_5 lab=iin}
 C {lab_pin.sym} 20 550 0 0 {name=l3_Mdiode0_5 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l4_Mdiode0_5 lab=vss}
-T {one of nine units} -60 580 0 0 0.2 0.2 {}
+T {one of 9 units} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 520 0 0 {name=Mmain0_5
 W=2.9
 L=2.1
@@ -158,7 +158,7 @@ C {lab_pin.sym} 980 490 0 0 {name=l1_Mdiode0_6 lab=diode0}
 C {lab_pin.sym} 940 520 0 1 {name=l2_Mdiode0_6 lab=iin}
 C {lab_pin.sym} 980 550 0 0 {name=l3_Mdiode0_6 lab=vss}
 C {lab_pin.sym} 980 520 0 0 {name=l4_Mdiode0_6 lab=vss}
-T {one of nine units} 900 580 0 0 0.2 0.2 {}
+T {one of 9 units} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 520 0 0 {name=Mmain0_6
 W=2.9
 L=2.1
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1940 490 0 0 {name=l1_Mdiode0_7 lab=diode0}
 C {lab_pin.sym} 1900 520 0 1 {name=l2_Mdiode0_7 lab=iin}
 C {lab_pin.sym} 1940 550 0 0 {name=l3_Mdiode0_7 lab=vss}
 C {lab_pin.sym} 1940 520 0 0 {name=l4_Mdiode0_7 lab=vss}
-T {one of nine units} 1860 580 0 0 0.2 0.2 {}
+T {one of 9 units} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=Mmain0_7
 W=2.9
 L=2.1
@@ -202,7 +202,7 @@ C {lab_pin.sym} 500 750 0 0 {name=l1_Mdiode0_8 lab=diode0}
 C {lab_pin.sym} 460 780 0 1 {name=l2_Mdiode0_8 lab=iin}
 C {lab_pin.sym} 500 810 0 0 {name=l3_Mdiode0_8 lab=vss}
 C {lab_pin.sym} 500 780 0 0 {name=l4_Mdiode0_8 lab=vss}
-T {one of nine units} 420 840 0 0 0.2 0.2 {}
+T {one of 9 units} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 780 0 0 {name=Mmain0_8
 W=2.9
 L=2.1
@@ -246,7 +246,7 @@ C {lab_pin.sym} 20 1010 0 0 {name=l1_Mcaso0 lab=p1}
 C {lab_pin.sym} -20 1040 0 1 {name=l2_Mcaso0 lab=ncas}
 C {lab_pin.sym} 20 1070 0 0 {name=l3_Mcaso0 lab=out0}
 C {lab_pin.sym} 20 1040 0 0 {name=l4_Mcaso0 lab=vss}
-T {as Mcasd0} -60 1100 0 0 0.2 0.2 {}
+T {as the diode-side cascode} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1040 0 0 {name=Mon0
 W=0.42
 L=0.15
@@ -301,7 +301,7 @@ C {lab_pin.sym} 20 1330 0 0 {name=l1_Mdiode1_0 lab=diode1}
 C {lab_pin.sym} -20 1300 0 1 {name=l2_Mdiode1_0 lab=p1}
 C {lab_pin.sym} 20 1270 0 0 {name=l3_Mdiode1_0 lab=vdd}
 C {lab_pin.sym} 20 1300 0 0 {name=l4_Mdiode1_0 lab=vdd}
-T {one of five units} -60 1360 0 0 0.2 0.2 {}
+T {one of 5 units} -60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mmain1_0
 W=2.9
 L=2.1
@@ -323,7 +323,7 @@ C {lab_pin.sym} 980 1330 0 0 {name=l1_Mdiode1_1 lab=diode1}
 C {lab_pin.sym} 940 1300 0 1 {name=l2_Mdiode1_1 lab=p1}
 C {lab_pin.sym} 980 1270 0 0 {name=l3_Mdiode1_1 lab=vdd}
 C {lab_pin.sym} 980 1300 0 0 {name=l4_Mdiode1_1 lab=vdd}
-T {one of five units} 900 1360 0 0 0.2 0.2 {}
+T {one of 5 units} 900 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1300 0 0 {name=Mmain1_1
 W=2.9
 L=2.1
@@ -345,7 +345,7 @@ C {lab_pin.sym} 1940 1330 0 0 {name=l1_Mdiode1_2 lab=diode1}
 C {lab_pin.sym} 1900 1300 0 1 {name=l2_Mdiode1_2 lab=p1}
 C {lab_pin.sym} 1940 1270 0 0 {name=l3_Mdiode1_2 lab=vdd}
 C {lab_pin.sym} 1940 1300 0 0 {name=l4_Mdiode1_2 lab=vdd}
-T {one of five units} 1860 1360 0 0 0.2 0.2 {}
+T {one of 5 units} 1860 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=Mmain1_2
 W=2.9
 L=2.1
@@ -367,7 +367,7 @@ C {lab_pin.sym} 500 1590 0 0 {name=l1_Mdiode1_3 lab=diode1}
 C {lab_pin.sym} 460 1560 0 1 {name=l2_Mdiode1_3 lab=p1}
 C {lab_pin.sym} 500 1530 0 0 {name=l3_Mdiode1_3 lab=vdd}
 C {lab_pin.sym} 500 1560 0 0 {name=l4_Mdiode1_3 lab=vdd}
-T {one of five units} 420 1620 0 0 0.2 0.2 {}
+T {one of 5 units} 420 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1560 0 0 {name=Mmain1_3
 W=2.9
 L=2.1
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1460 1590 0 0 {name=l1_Mdiode1_4 lab=diode1}
 C {lab_pin.sym} 1420 1560 0 1 {name=l2_Mdiode1_4 lab=p1}
 C {lab_pin.sym} 1460 1530 0 0 {name=l3_Mdiode1_4 lab=vdd}
 C {lab_pin.sym} 1460 1560 0 0 {name=l4_Mdiode1_4 lab=vdd}
-T {one of five units} 1380 1620 0 0 0.2 0.2 {}
+T {one of 5 units} 1380 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1560 0 0 {name=Mmain1_4
 W=2.9
 L=2.1
@@ -433,7 +433,7 @@ C {lab_pin.sym} 980 1850 0 0 {name=l1_Mcaso1 lab=n2}
 C {lab_pin.sym} 940 1820 0 1 {name=l2_Mcaso1 lab=pcas}
 C {lab_pin.sym} 980 1790 0 0 {name=l3_Mcaso1 lab=out1}
 C {lab_pin.sym} 980 1820 0 0 {name=l4_Mcaso1 lab=vdd}
-T {as Mcasd1} 900 1880 0 0 0.2 0.2 {}
+T {as the diode-side cascode} 900 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1820 0 0 {name=Mon1
 W=0.42
 L=0.15
@@ -488,7 +488,7 @@ C {lab_pin.sym} 980 2050 0 0 {name=l1_Mdiode2_0 lab=diode2}
 C {lab_pin.sym} 940 2080 0 1 {name=l2_Mdiode2_0 lab=n2}
 C {lab_pin.sym} 980 2110 0 0 {name=l3_Mdiode2_0 lab=vss}
 C {lab_pin.sym} 980 2080 0 0 {name=l4_Mdiode2_0 lab=vss}
-T {one of nine units} 900 2140 0 0 0.2 0.2 {}
+T {one of 9 units} 900 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2080 0 0 {name=Mmain2_0
 W=2.9
 L=2.1
@@ -510,7 +510,7 @@ C {lab_pin.sym} 1940 2050 0 0 {name=l1_Mdiode2_1 lab=diode2}
 C {lab_pin.sym} 1900 2080 0 1 {name=l2_Mdiode2_1 lab=n2}
 C {lab_pin.sym} 1940 2110 0 0 {name=l3_Mdiode2_1 lab=vss}
 C {lab_pin.sym} 1940 2080 0 0 {name=l4_Mdiode2_1 lab=vss}
-T {one of nine units} 1860 2140 0 0 0.2 0.2 {}
+T {one of 9 units} 1860 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=Mmain2_1
 W=2.9
 L=2.1
@@ -532,7 +532,7 @@ C {lab_pin.sym} 500 2310 0 0 {name=l1_Mdiode2_2 lab=diode2}
 C {lab_pin.sym} 460 2340 0 1 {name=l2_Mdiode2_2 lab=n2}
 C {lab_pin.sym} 500 2370 0 0 {name=l3_Mdiode2_2 lab=vss}
 C {lab_pin.sym} 500 2340 0 0 {name=l4_Mdiode2_2 lab=vss}
-T {one of nine units} 420 2400 0 0 0.2 0.2 {}
+T {one of 9 units} 420 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2340 0 0 {name=Mmain2_2
 W=2.9
 L=2.1
@@ -554,7 +554,7 @@ C {lab_pin.sym} 1460 2310 0 0 {name=l1_Mdiode2_3 lab=diode2}
 C {lab_pin.sym} 1420 2340 0 1 {name=l2_Mdiode2_3 lab=n2}
 C {lab_pin.sym} 1460 2370 0 0 {name=l3_Mdiode2_3 lab=vss}
 C {lab_pin.sym} 1460 2340 0 0 {name=l4_Mdiode2_3 lab=vss}
-T {one of nine units} 1380 2400 0 0 0.2 0.2 {}
+T {one of 9 units} 1380 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2340 0 0 {name=Mmain2_3
 W=2.9
 L=2.1
@@ -576,7 +576,7 @@ C {lab_pin.sym} 20 2570 0 0 {name=l1_Mdiode2_4 lab=diode2}
 C {lab_pin.sym} -20 2600 0 1 {name=l2_Mdiode2_4 lab=n2}
 C {lab_pin.sym} 20 2630 0 0 {name=l3_Mdiode2_4 lab=vss}
 C {lab_pin.sym} 20 2600 0 0 {name=l4_Mdiode2_4 lab=vss}
-T {one of nine units} -60 2660 0 0 0.2 0.2 {}
+T {one of 9 units} -60 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2600 0 0 {name=Mmain2_4
 W=2.9
 L=2.1
@@ -598,7 +598,7 @@ C {lab_pin.sym} 980 2570 0 0 {name=l1_Mdiode2_5 lab=diode2}
 C {lab_pin.sym} 940 2600 0 1 {name=l2_Mdiode2_5 lab=n2}
 C {lab_pin.sym} 980 2630 0 0 {name=l3_Mdiode2_5 lab=vss}
 C {lab_pin.sym} 980 2600 0 0 {name=l4_Mdiode2_5 lab=vss}
-T {one of nine units} 900 2660 0 0 0.2 0.2 {}
+T {one of 9 units} 900 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2600 0 0 {name=Mmain2_5
 W=2.9
 L=2.1
@@ -620,7 +620,7 @@ C {lab_pin.sym} 1940 2570 0 0 {name=l1_Mdiode2_6 lab=diode2}
 C {lab_pin.sym} 1900 2600 0 1 {name=l2_Mdiode2_6 lab=n2}
 C {lab_pin.sym} 1940 2630 0 0 {name=l3_Mdiode2_6 lab=vss}
 C {lab_pin.sym} 1940 2600 0 0 {name=l4_Mdiode2_6 lab=vss}
-T {one of nine units} 1860 2660 0 0 0.2 0.2 {}
+T {one of 9 units} 1860 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2860 0 0 {name=Mmain2_6
 W=2.9
 L=2.1
@@ -642,7 +642,7 @@ C {lab_pin.sym} 500 2830 0 0 {name=l1_Mdiode2_7 lab=diode2}
 C {lab_pin.sym} 460 2860 0 1 {name=l2_Mdiode2_7 lab=n2}
 C {lab_pin.sym} 500 2890 0 0 {name=l3_Mdiode2_7 lab=vss}
 C {lab_pin.sym} 500 2860 0 0 {name=l4_Mdiode2_7 lab=vss}
-T {one of nine units} 420 2920 0 0 0.2 0.2 {}
+T {one of 9 units} 420 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2860 0 0 {name=Mmain2_7
 W=2.9
 L=2.1
@@ -664,7 +664,7 @@ C {lab_pin.sym} 1460 2830 0 0 {name=l1_Mdiode2_8 lab=diode2}
 C {lab_pin.sym} 1420 2860 0 1 {name=l2_Mdiode2_8 lab=n2}
 C {lab_pin.sym} 1460 2890 0 0 {name=l3_Mdiode2_8 lab=vss}
 C {lab_pin.sym} 1460 2860 0 0 {name=l4_Mdiode2_8 lab=vss}
-T {one of nine units} 1380 2920 0 0 0.2 0.2 {}
+T {one of 9 units} 1380 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2860 0 0 {name=Mmain2_8
 W=2.9
 L=2.1
@@ -708,7 +708,7 @@ C {lab_pin.sym} 980 3090 0 0 {name=l1_Mcaso2 lab=p3}
 C {lab_pin.sym} 940 3120 0 1 {name=l2_Mcaso2 lab=ncas}
 C {lab_pin.sym} 980 3150 0 0 {name=l3_Mcaso2 lab=out2}
 C {lab_pin.sym} 980 3120 0 0 {name=l4_Mcaso2 lab=vss}
-T {as Mcasd2} 900 3180 0 0 0.2 0.2 {}
+T {as the diode-side cascode} 900 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 3120 0 0 {name=Mon2
 W=0.42
 L=0.15
@@ -763,7 +763,7 @@ C {lab_pin.sym} 980 3410 0 0 {name=l1_Mdiode3_0 lab=diode3}
 C {lab_pin.sym} 940 3380 0 1 {name=l2_Mdiode3_0 lab=p3}
 C {lab_pin.sym} 980 3350 0 0 {name=l3_Mdiode3_0 lab=vdd}
 C {lab_pin.sym} 980 3380 0 0 {name=l4_Mdiode3_0 lab=vdd}
-T {one of four units} 900 3440 0 0 0.2 0.2 {}
+T {one of 4 units} 900 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 3380 0 0 {name=Mmain3_0
 W=2.9
 L=2.1
@@ -785,7 +785,7 @@ C {lab_pin.sym} 1940 3410 0 0 {name=l1_Mdiode3_1 lab=diode3}
 C {lab_pin.sym} 1900 3380 0 1 {name=l2_Mdiode3_1 lab=p3}
 C {lab_pin.sym} 1940 3350 0 0 {name=l3_Mdiode3_1 lab=vdd}
 C {lab_pin.sym} 1940 3380 0 0 {name=l4_Mdiode3_1 lab=vdd}
-T {one of four units} 1860 3440 0 0 0.2 0.2 {}
+T {one of 4 units} 1860 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3640 0 0 {name=Mmain3_1
 W=2.9
 L=2.1
@@ -807,7 +807,7 @@ C {lab_pin.sym} 500 3670 0 0 {name=l1_Mdiode3_2 lab=diode3}
 C {lab_pin.sym} 460 3640 0 1 {name=l2_Mdiode3_2 lab=p3}
 C {lab_pin.sym} 500 3610 0 0 {name=l3_Mdiode3_2 lab=vdd}
 C {lab_pin.sym} 500 3640 0 0 {name=l4_Mdiode3_2 lab=vdd}
-T {one of four units} 420 3700 0 0 0.2 0.2 {}
+T {one of 4 units} 420 3700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 3640 0 0 {name=Mmain3_2
 W=2.9
 L=2.1
@@ -829,7 +829,7 @@ C {lab_pin.sym} 1460 3670 0 0 {name=l1_Mdiode3_3 lab=diode3}
 C {lab_pin.sym} 1420 3640 0 1 {name=l2_Mdiode3_3 lab=p3}
 C {lab_pin.sym} 1460 3610 0 0 {name=l3_Mdiode3_3 lab=vdd}
 C {lab_pin.sym} 1460 3640 0 0 {name=l4_Mdiode3_3 lab=vdd}
-T {one of four units} 1380 3700 0 0 0.2 0.2 {}
+T {one of 4 units} 1380 3700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 3640 0 0 {name=Mmain3_3
 W=2.9
 L=2.1
@@ -873,7 +873,7 @@ C {lab_pin.sym} 980 3930 0 0 {name=l1_Mcaso3 lab=n4}
 C {lab_pin.sym} 940 3900 0 1 {name=l2_Mcaso3 lab=pcas}
 C {lab_pin.sym} 980 3870 0 0 {name=l3_Mcaso3 lab=out3}
 C {lab_pin.sym} 980 3900 0 0 {name=l4_Mcaso3 lab=vdd}
-T {as Mcasd3} 900 3960 0 0 0.2 0.2 {}
+T {as the diode-side cascode} 900 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 3900 0 0 {name=Mon3
 W=0.42
 L=0.15
@@ -928,7 +928,7 @@ C {lab_pin.sym} 980 4130 0 0 {name=l1_Mdiode4_0 lab=diode4}
 C {lab_pin.sym} 940 4160 0 1 {name=l2_Mdiode4_0 lab=n4}
 C {lab_pin.sym} 980 4190 0 0 {name=l3_Mdiode4_0 lab=vss}
 C {lab_pin.sym} 980 4160 0 0 {name=l4_Mdiode4_0 lab=vss}
-T {one of four units} 900 4220 0 0 0.2 0.2 {}
+T {one of 4 units} 900 4220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 4160 0 0 {name=Mmain4_0
 W=2.9
 L=2.1
@@ -950,7 +950,7 @@ C {lab_pin.sym} 1940 4130 0 0 {name=l1_Mdiode4_1 lab=diode4}
 C {lab_pin.sym} 1900 4160 0 1 {name=l2_Mdiode4_1 lab=n4}
 C {lab_pin.sym} 1940 4190 0 0 {name=l3_Mdiode4_1 lab=vss}
 C {lab_pin.sym} 1940 4160 0 0 {name=l4_Mdiode4_1 lab=vss}
-T {one of four units} 1860 4220 0 0 0.2 0.2 {}
+T {one of 4 units} 1860 4220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4420 0 0 {name=Mmain4_1
 W=2.9
 L=2.1
@@ -972,7 +972,7 @@ C {lab_pin.sym} 500 4390 0 0 {name=l1_Mdiode4_2 lab=diode4}
 C {lab_pin.sym} 460 4420 0 1 {name=l2_Mdiode4_2 lab=n4}
 C {lab_pin.sym} 500 4450 0 0 {name=l3_Mdiode4_2 lab=vss}
 C {lab_pin.sym} 500 4420 0 0 {name=l4_Mdiode4_2 lab=vss}
-T {one of four units} 420 4480 0 0 0.2 0.2 {}
+T {one of 4 units} 420 4480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 4420 0 0 {name=Mmain4_2
 W=2.9
 L=2.1
@@ -994,7 +994,7 @@ C {lab_pin.sym} 1460 4390 0 0 {name=l1_Mdiode4_3 lab=diode4}
 C {lab_pin.sym} 1420 4420 0 1 {name=l2_Mdiode4_3 lab=n4}
 C {lab_pin.sym} 1460 4450 0 0 {name=l3_Mdiode4_3 lab=vss}
 C {lab_pin.sym} 1460 4420 0 0 {name=l4_Mdiode4_3 lab=vss}
-T {one of four units} 1380 4480 0 0 0.2 0.2 {}
+T {one of 4 units} 1380 4480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 4420 0 0 {name=Mmain4_3
 W=2.9
 L=2.1
@@ -1049,7 +1049,7 @@ C {lab_pin.sym} 1460 4650 0 0 {name=l1_Mcaso4 lab=p5}
 C {lab_pin.sym} 1420 4680 0 1 {name=l2_Mcaso4 lab=ncas}
 C {lab_pin.sym} 1460 4710 0 0 {name=l3_Mcaso4 lab=out4}
 C {lab_pin.sym} 1460 4680 0 0 {name=l4_Mcaso4 lab=vss}
-T {as Mcasd4} 1380 4740 0 0 0.2 0.2 {}
+T {as the diode-side cascode} 1380 4740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 4680 0 0 {name=Mon4
 W=0.42
 L=0.15
@@ -1104,7 +1104,7 @@ C {lab_pin.sym} 1460 4970 0 0 {name=l1_Mdiode5_0 lab=diode5}
 C {lab_pin.sym} 1420 4940 0 1 {name=l2_Mdiode5_0 lab=p5}
 C {lab_pin.sym} 1460 4910 0 0 {name=l3_Mdiode5_0 lab=vdd}
 C {lab_pin.sym} 1460 4940 0 0 {name=l4_Mdiode5_0 lab=vdd}
-T {one of four units} 1380 5000 0 0 0.2 0.2 {}
+T {one of 4 units} 1380 5000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 4940 0 0 {name=Mmain5_0
 W=2.781
 L=2.1
@@ -1126,7 +1126,7 @@ C {lab_pin.sym} 20 5230 0 0 {name=l1_Mdiode5_1 lab=diode5}
 C {lab_pin.sym} -20 5200 0 1 {name=l2_Mdiode5_1 lab=p5}
 C {lab_pin.sym} 20 5170 0 0 {name=l3_Mdiode5_1 lab=vdd}
 C {lab_pin.sym} 20 5200 0 0 {name=l4_Mdiode5_1 lab=vdd}
-T {one of four units} -60 5260 0 0 0.2 0.2 {}
+T {one of 4 units} -60 5260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 5200 0 0 {name=Mmain5_1
 W=2.781
 L=2.1
@@ -1148,7 +1148,7 @@ C {lab_pin.sym} 980 5230 0 0 {name=l1_Mdiode5_2 lab=diode5}
 C {lab_pin.sym} 940 5200 0 1 {name=l2_Mdiode5_2 lab=p5}
 C {lab_pin.sym} 980 5170 0 0 {name=l3_Mdiode5_2 lab=vdd}
 C {lab_pin.sym} 980 5200 0 0 {name=l4_Mdiode5_2 lab=vdd}
-T {one of four units} 900 5260 0 0 0.2 0.2 {}
+T {one of 4 units} 900 5260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 5200 0 0 {name=Mmain5_2
 W=2.781
 L=2.1
@@ -1170,7 +1170,7 @@ C {lab_pin.sym} 1940 5230 0 0 {name=l1_Mdiode5_3 lab=diode5}
 C {lab_pin.sym} 1900 5200 0 1 {name=l2_Mdiode5_3 lab=p5}
 C {lab_pin.sym} 1940 5170 0 0 {name=l3_Mdiode5_3 lab=vdd}
 C {lab_pin.sym} 1940 5200 0 0 {name=l4_Mdiode5_3 lab=vdd}
-T {one of four units} 1860 5260 0 0 0.2 0.2 {}
+T {one of 4 units} 1860 5260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5460 0 0 {name=Mmain5_3
 W=2.781
 L=2.1

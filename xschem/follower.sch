@@ -32,7 +32,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l1_Mdiode lab=ibias}
 C {lab_pin.sym} 460 0 0 1 {name=l2_Mdiode lab=ibias}
 C {lab_pin.sym} 500 30 0 0 {name=l3_Mdiode lab=dd}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Mdiode lab=vss}
-T {one finger of MSINK, 5 uA} 420 60 0 0 0.2 0.2 {}
+T {one finger of MSINK} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=Rdiode_0
 W=1.41
 L=30

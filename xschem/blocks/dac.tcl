@@ -11,89 +11,56 @@ pin code5 in
 pin vdd inout
 pin vss inout
 
-# bit 0, 1.025
-for {set unit 0} {$unit < 9} {incr unit} {
-    nfet Mdiode0_$unit nfet_01v8_lvt {D diode0 G iin S vss B vss} {W 2.9 L 2.1 nf 1} "one of nine units"
-    nfet Mmain0_$unit nfet_01v8_lvt {D out0 G iin S vss B vss} {W 2.9 L 2.1 nf 1} "copy of Mdiode0"
-}
-nfet Mextra0 nfet_01v8_lvt {D out0 G extra0 S vss B vss} {W 1.082 L 3.95 nf 1} "1/40 of the units"
-nfet Mcasd0 nfet_01v8_lvt {D iin G ncas S diode0 B vss} {W 4.9 L 0.5 nf 2} "cascode, low overdrive"
-nfet Mcaso0 nfet_01v8_lvt {D p1 G ncas S out0 B vss} {W 4.9 L 0.5 nf 2} "as Mcasd0"
-nfet Mon0 nfet_01v8 {D extra0 G code0 S iin B vss} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-nfet Moff0 nfet_01v8 {D extra0 G code0_b S vss B vss} {W 0.42 L 0.15 nf 1} "holds Mextra0 off"
-pfet Minv0_p pfet_01v8 {D code0_b G code0 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv0_n nfet_01v8 {D code0_b G code0 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
+# One bit: a unit mirror whose output gains extra width while its code bit is high.
+# The extra devices' gates are switched between the mirror gate and the rail, so the
+# switches carry no DC. Bits alternate between NMOS and PMOS mirrors down the cascade.
+proc bit {index type gate next units main_w extra_units extra_w cascode_out} {
+    if {$type eq "n"} {
+        set device nfet
+        set rail vss
+        set cascode ncas
+        set cascode_size {W 4.9 L 0.5 nf 2}
+        set on_gate code$index
+        set off_gate code${index}_b
+    } else {
+        set device pfet
+        set rail vdd
+        set cascode pcas
+        set cascode_size {W 8 L 0.5 nf 2}
+        set on_gate code${index}_b
+        set off_gate code$index
+    }
+    set model ${device}_01v8_lvt
+    set out out$index
+    set extra extra$index
 
-# bit 1, 1.051
-for {set unit 0} {$unit < 5} {incr unit} {
-    pfet Mdiode1_$unit pfet_01v8_lvt {D diode1 G p1 S vdd B vdd} {W 2.9 L 2.1 nf 1} "one of five units"
-    pfet Mmain1_$unit pfet_01v8_lvt {D out1 G p1 S vdd B vdd} {W 2.9 L 2.1 nf 1} "copy of Mdiode1"
+    for {set unit 0} {$unit < $units} {incr unit} {
+        $device Mdiode${index}_$unit $model [list D diode$index G $gate S $rail B $rail] {W 2.9 L 2.1 nf 1} "one of $units units"
+        $device Mmain${index}_$unit $model [list D $out G $gate S $rail B $rail] [list W $main_w L 2.1 nf 1] "copy of Mdiode$index"
+    }
+    for {set unit 0} {$unit < $extra_units} {incr unit} {
+        $device Mextra${index}_$unit $model [list D $out G $extra S $rail B $rail] [list W $main_w L 2.1 nf 1] "as Mmain$index"
+    }
+    lassign $extra_w width length comment
+    $device Mextra$index $model [list D $out G $extra S $rail B $rail] [list W $width L $length nf 1] $comment
+    $device Mcasd$index $model [list D $gate G $cascode S diode$index B $rail] $cascode_size "cascode, low overdrive"
+    $device Mcaso$index $model [list D $next G $cascode S $out B $rail] [lindex $cascode_out 0] [lindex $cascode_out 1]
+    $device Mon$index ${device}_01v8 [list D $extra G $on_gate S $gate B $rail] {W 0.42 L 0.15 nf 1} "gate switch, no DC"
+    $device Moff$index ${device}_01v8 [list D $extra G $off_gate S $rail B $rail] {W 0.42 L 0.15 nf 1} "holds Mextra$index off"
+    pfet Minv${index}_p pfet_01v8 [list D code${index}_b G code$index S vdd B vdd] {W 0.84 L 0.15 nf 1} "minimum inverter"
+    nfet Minv${index}_n nfet_01v8 [list D code${index}_b G code$index S vss B vss] {W 0.42 L 0.15 nf 1} "minimum inverter"
 }
-pfet Mextra1 pfet_01v8_lvt {D out1 G extra1 S vdd B vdd} {W 1.2 L 3.659 nf 1} "5.1% of the units"
-pfet Mcasd1 pfet_01v8_lvt {D p1 G pcas S diode1 B vdd} {W 8 L 0.5 nf 2} "cascode, low overdrive"
-pfet Mcaso1 pfet_01v8_lvt {D n2 G pcas S out1 B vdd} {W 8 L 0.5 nf 2} "as Mcasd1"
-pfet Mon1 pfet_01v8 {D extra1 G code1_b S p1 B vdd} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-pfet Moff1 pfet_01v8 {D extra1 G code1 S vdd B vdd} {W 0.42 L 0.15 nf 1} "holds Mextra1 off"
-pfet Minv1_p pfet_01v8 {D code1_b G code1 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv1_n nfet_01v8 {D code1_b G code1 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
 
-# bit 2, 1.104
-for {set unit 0} {$unit < 9} {incr unit} {
-    nfet Mdiode2_$unit nfet_01v8_lvt {D diode2 G n2 S vss B vss} {W 2.9 L 2.1 nf 1} "one of nine units"
-    nfet Mmain2_$unit nfet_01v8_lvt {D out2 G n2 S vss B vss} {W 2.9 L 2.1 nf 1} "copy of Mdiode2"
-}
-nfet Mextra2 nfet_01v8_lvt {D out2 G extra2 S vss B vss} {W 2.642 L 2.1 nf 1} "10.4% of the units"
-nfet Mcasd2 nfet_01v8_lvt {D n2 G ncas S diode2 B vss} {W 4.9 L 0.5 nf 2} "cascode, low overdrive"
-nfet Mcaso2 nfet_01v8_lvt {D p3 G ncas S out2 B vss} {W 4.9 L 0.5 nf 2} "as Mcasd2"
-nfet Mon2 nfet_01v8 {D extra2 G code2 S n2 B vss} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-nfet Moff2 nfet_01v8 {D extra2 G code2_b S vss B vss} {W 0.42 L 0.15 nf 1} "holds Mextra2 off"
-pfet Minv2_p pfet_01v8 {D code2_b G code2 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv2_n nfet_01v8 {D code2_b G code2 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
+set cascode_n {{W 4.9 L 0.5 nf 2} "as the diode-side cascode"}
+set cascode_p {{W 8 L 0.5 nf 2} "as the diode-side cascode"}
 
-# bit 3, 1.218
-for {set unit 0} {$unit < 4} {incr unit} {
-    pfet Mdiode3_$unit pfet_01v8_lvt {D diode3 G p3 S vdd B vdd} {W 2.9 L 2.1 nf 1} "one of four units"
-    pfet Mmain3_$unit pfet_01v8_lvt {D out3 G p3 S vdd B vdd} {W 2.9 L 2.1 nf 1} "copy of Mdiode3"
-}
-pfet Mextra3 pfet_01v8_lvt {D out3 G extra3 S vdd B vdd} {W 2.461 L 2.1 nf 1} "21.8% of the units"
-pfet Mcasd3 pfet_01v8_lvt {D p3 G pcas S diode3 B vdd} {W 8 L 0.5 nf 2} "cascode, low overdrive"
-pfet Mcaso3 pfet_01v8_lvt {D n4 G pcas S out3 B vdd} {W 8 L 0.5 nf 2} "as Mcasd3"
-pfet Mon3 pfet_01v8 {D extra3 G code3_b S p3 B vdd} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-pfet Moff3 pfet_01v8 {D extra3 G code3 S vdd B vdd} {W 0.42 L 0.15 nf 1} "holds Mextra3 off"
-pfet Minv3_p pfet_01v8 {D code3_b G code3 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv3_n nfet_01v8 {D code3_b G code3 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
-
-# bit 4, 1.485
-for {set unit 0} {$unit < 4} {incr unit} {
-    nfet Mdiode4_$unit nfet_01v8_lvt {D diode4 G n4 S vss B vss} {W 2.9 L 2.1 nf 1} "one of four units"
-    nfet Mmain4_$unit nfet_01v8_lvt {D out4 G n4 S vss B vss} {W 2.9 L 2.1 nf 1} "copy of Mdiode4"
-}
-for {set unit 0} {$unit < 1} {incr unit} {
-    nfet Mextra4_$unit nfet_01v8_lvt {D out4 G extra4 S vss B vss} {W 2.9 L 2.1 nf 1} "as Mmain4"
-}
-nfet Mextra4 nfet_01v8_lvt {D out4 G extra4 S vss B vss} {W 2.534 L 2.1 nf 1} "the last 0.9 unit of 48.5%"
-nfet Mcasd4 nfet_01v8_lvt {D n4 G ncas S diode4 B vss} {W 4.9 L 0.5 nf 2} "cascode, low overdrive"
-nfet Mcaso4 nfet_01v8_lvt {D p5 G ncas S out4 B vss} {W 4.9 L 0.5 nf 2} "as Mcasd4"
-nfet Mon4 nfet_01v8 {D extra4 G code4 S n4 B vss} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-nfet Moff4 nfet_01v8 {D extra4 G code4_b S vss B vss} {W 0.42 L 0.15 nf 1} "holds Mextra4 off"
-pfet Minv4_p pfet_01v8 {D code4_b G code4 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv4_n nfet_01v8 {D code4_b G code4 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
-
-# bit 5, 2.204
-for {set unit 0} {$unit < 4} {incr unit} {
-    pfet Mdiode5_$unit pfet_01v8_lvt {D diode5 G p5 S vdd B vdd} {W 2.9 L 2.1 nf 1} "one of four units"
-    pfet Mmain5_$unit pfet_01v8_lvt {D out5 G p5 S vdd B vdd} {W 2.781 L 2.1 nf 1} "copy of Mdiode5"
-}
-for {set unit 0} {$unit < 4} {incr unit} {
-    pfet Mextra5_$unit pfet_01v8_lvt {D out5 G extra5 S vdd B vdd} {W 2.781 L 2.1 nf 1} "as Mmain5"
-}
-pfet Mextra5 pfet_01v8_lvt {D out5 G extra5 S vdd B vdd} {W 2.27 L 2.1 nf 1} "the last 21% of the units, set by the code 31 to 32 step"
-pfet Mcasd5 pfet_01v8_lvt {D p5 G pcas S diode5 B vdd} {W 8 L 0.5 nf 2} "cascode, low overdrive"
-pfet Mcaso5 pfet_01v8_lvt {D iout G pcas S out5 B vdd} {W 12 L 0.5 nf 3} "cascode for 24 uA"
-pfet Mon5 pfet_01v8 {D extra5 G code5_b S p5 B vdd} {W 0.42 L 0.15 nf 1} "gate switch, no DC"
-pfet Moff5 pfet_01v8 {D extra5 G code5 S vdd B vdd} {W 0.42 L 0.15 nf 1} "holds Mextra5 off"
-pfet Minv5_p pfet_01v8 {D code5_b G code5 S vdd B vdd} {W 0.84 L 0.15 nf 1} "minimum inverter"
-nfet Minv5_n nfet_01v8 {D code5_b G code5 S vss B vss} {W 0.42 L 0.15 nf 1} "minimum inverter"
+# bits, ratios 1.025, 1.051, 1.104, 1.218, 1.485 and 2.204
+bit 0 n iin p1 9 2.9 0 {1.082 3.95 "1/40 of the units"} $cascode_n
+bit 1 p p1 n2 5 2.9 0 {1.2 3.659 "5.1% of the units"} $cascode_p
+bit 2 n n2 p3 9 2.9 0 {2.642 2.1 "10.4% of the units"} $cascode_n
+bit 3 p p3 n4 4 2.9 0 {2.461 2.1 "21.8% of the units"} $cascode_p
+bit 4 n n4 p5 4 2.9 1 {2.534 2.1 "the last 0.9 unit of 48.5%"} $cascode_n
+bit 5 p p5 iout 4 2.781 4 {2.27 2.1 "the last 21% of the units, set by the code 31 to 32 step"} {{W 12 L 0.5 nf 3} "cascode for 24 uA"}
 
 # cascode bias, fed from the input so that it cannot lock at zero
 for {set unit 0} {$unit < 2} {incr unit} {
