@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Moff lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Moff lab=vss}
 T {tail off outside test mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mtail
-W=58.8
+W=44.7
 L=0.5
 nf=30
 model=nfet_01v8_lvt
@@ -46,16 +46,16 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_Mtail lab=ts}
 C {lab_pin.sym} 940 0 0 1 {name=l2_Mtail lab=tbias}
 C {lab_pin.sym} 980 30 0 0 {name=l3_Mtail lab=tr}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mtail lab=vss}
-T {gn above gm2 by the losses, 150 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
+T {gn above gm2 by the losses, 130 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rtail
 W=2.85
-L=2.5
+L=1.25
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} 1440 -30 0 0 {name=l1_Rtail lab=tr}
 C {lab_pin.sym} 1440 30 0 0 {name=l2_Rtail lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l3_Rtail lab=vss}
-T {bends the tail to track Gm over codes} 1380 60 0 0 0.2 0.2 {}
+T {light bend, amplitude grows with the code} 1380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=Ma
 W=60
 L=0.5
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l3_Mb lab=ts}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mb lab=vss}
 T {quarter density, compresses before stage b} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=Mref
-W=25.5
+W=19.4
 L=0.5
 nf=13
 model=nfet_01v8_lvt
@@ -91,7 +91,7 @@ C {lab_pin.sym} 500 260 0 0 {name=l4_Mref lab=vss}
 T {half the tail at VDS 1.1 V} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 260 0 0 {name=Rref
 W=2.85
-L=5.76923
+L=2.885
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_Rref lab=rr}
@@ -142,8 +142,8 @@ C {lab_pin.sym} 500 490 0 0 {name=l3_Msourcec lab=so}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Msourcec lab=vdd}
 T {as stage output cascode} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=Cpad
-W=5.3
-L=5.3
+W=4
+L=4
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}

@@ -4,7 +4,10 @@ Vdd vdd 0 {supply}
 Ib vdd ibias {ibias}
 Vcm_source cms 0 {supply/2}
 Rcm cms vcm 100k
-Vsig vs 0 dc {vsigdc} ac 1
+* The normal-mode -90 degree point needs the input at mid-supply; the count then
+* runs with the source at vsigdc (0 V for a tester without an analog source).
+Vsig vs 0 dc {supply/2} ac 1
+.csparam source_dc = {vsigdc}
 Rs vs vin {rsv}
 Cfollower v2 0 30f
 Vtest test_en 0 pwl(0 0 200n 0 201n {supply})
@@ -16,15 +19,17 @@ let ph_src = cph(v(v2))*180/pi
 let ph_vi = cph(v(v2)/v(xcore.vi))*180/pi
 meas ac f_src when ph_src=-90
 meas ac f_vi when ph_vi=-90
+alter @Vsig[dc] = source_dc
 tran 0.2n 3u 0 0.2n
 meas tran v2_mid avg v(v2) from=2u to=3u
 meas tran v2_max max v(v2) from=2u to=3u
 meas tran v2_min min v(v2) from=2u to=3u
 let swing = v2_max - v2_min
+print swing
 meas tran t_first when v(v2)=v2_mid rise=1 from=2u
 meas tran t_last when v(v2)=v2_mid rise=11 from=2u
 let f_osc = 10/(t_last - t_first)
 let gap_pct = 100*(f_osc/ac1.f_src-1)
-print f_osc gap_pct swing
+print f_osc gap_pct
 .endc
 .end

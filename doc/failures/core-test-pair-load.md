@@ -1,6 +1,6 @@
 # Counted frequency off the -90 degree point by the test pair's load
 
-With the test pair's vcm-side drain on v2 and no mirror in its path, the review expected the test-mode oscillation to run 0.71·f0/fp above the normal-mode -90 degree point. The first core instead ran 2.9% below it (tt, nominal code, small-signal growth run), because the quarter-density pair (W 60 um on v2) loads v2 with its channel, source-node delay and gate charge only in test mode.
+With the test pair's vcm-side drain on v2 and no mirror in its path, the second reading of the plan expected the test-mode oscillation to run 0.71·f0/fp above the normal-mode -90 degree point. The first core instead ran 2.9% below it (tt, nominal code, small-signal growth run), because the quarter-density pair (W 60 um on v2) loads v2 with its channel, source-node delay and gate charge only in test mode.
 
 A 117 fF MIM (Cpad) was then hung on v2 through an NMOS switch that is on outside test mode, to give v2 the same load in both modes. Measured against the source before the 1 kOhm (the definition the benches use), that overshot: the count ran 3.4% above f0 at tt, 2.8% at slow and 3.3% at fast, because the input network's lag (1.2%) and the stage delay both lower the normal-mode -90 degree point. Without Cpad the count ran 1.1 to 1.7% below.
 

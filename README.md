@@ -1,0 +1,41 @@
+# dhole-biquad
+
+dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sky130A). It is the anti-alias filter in front of the line-side ADC of a copper-Ethernet PHY. One linearised two-input OTA and two grounded MIM capacitors form the biquad, a native source follower drives the ADC's 1 pF sampling capacitor, and a constant-gm bias with a 6-bit exponential DAC trims f0. In test mode the filter becomes an oscillator at f0, a squarer turns it into a clock, and a SystemVerilog counter measures it against the tester's 10 MHz clock, so a tester trims the part without an analog source.
+
+```
+ vin ──[TG]──┬─ stage a ──► v1 (C1 4 pF) ──┐
+ vcm ──[TG]──┘      ▲                       ├─ stage b ──► v2 (C2 2 pF) ──► follower ──► vout (ADC, 1 pF)
+                    └──────── v2 ◄──────────┘     ▲                           │
+                                       test pair (test_en)                    └─[45 fF]─ squarer ──► clk_out ──► freq_counter
+ bias (beta multiplier on res_high_po) ──► dac (code[5:0], 1.025 per code) ──► ibias ──► stage a, stage b, test pair
+```
+
+## Results
+
+@RESULTS@
+
+## Using it
+
+Two commands cover the daily work:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the netlists and runs the ac bench at the typical corner (f0, -3 dB frequency, peaking and gain at the nominal code) |
+| `make test` | what CI runs: netlists, counter image, the measurement tests and `signoff run signoff/biquad.toml` over every bench and corner |
+
+The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Icarus Verilog (iverilog, vvp), tclsh, python3 with numpy and pytest, and `signoff`, the sign-off command, which judges every row of the specification. The kit is sky130A under `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and calls `make test`.
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list, signoff/pending, which CI prints before it runs.
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| xschem/blocks | one block a file, typed out to xschem/*.sch and *.sym by xschem/draw.tcl |
+| build | netlists from xschem in batch, the counter image (made, not committed) |
+| rtl | freq_counter and its d_cosim wrapper |
+| benches | ngspice decks and the Tcl tester benches (osc, trim) that signoff runs; benches/blocks holds the block benches |
+| meas | Python measurements on ngspice raw files (f0, peaking, -3 dB, HD3, noise contributions) |
+| tests | tests of the measurements, with their cases in tests/cases |
+| signoff | the specification's locked rows, the project's configuration and the open list |
+| doc | the design review table and the notes on design failures |
