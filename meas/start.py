@@ -53,7 +53,7 @@ def start_figures(time, signal, enable, settle_from, settle_to):
 
     short = np.flatnonzero(swings < SETTLED_SHARE * swing)
     first = short[-1] + 1 if len(short) else 0
-    if starts[first] >= settle_from:
+    if first == len(starts) or starts[first] >= settle_from:
         raise MeasurementError("the swing is still below 90% of its settled value in the settled window")
     return {
         "start_us": (starts[first] - enable) * 1e6,

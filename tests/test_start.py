@@ -59,6 +59,12 @@ def test_no_oscillation_fails():
         figures(np.full_like(TIME, 0.928))
 
 
+def test_a_decaying_oscillation_fails():
+    decay = 0.05 * np.exp(-np.clip(TIME - ENABLE, 0, None) / 2e-6)
+    with pytest.raises(MeasurementError):
+        figures(oscillation(decay))
+
+
 def test_a_run_that_ends_early_fails():
     with pytest.raises(MeasurementError):
         start.start_figures(TIME[:1000], oscillation(growth(0.3e-6))[:1000], ENABLE, 8e-6, 9e-6)
