@@ -18,3 +18,5 @@ All figures below come from core gap runs with vin at 0 V during the count (the 
 - Split pair with a degeneration resistor between two half tails (1 and 2 kOhm, tail W 40 to 65): no oscillation at tt or fast; ss at 27 C relaxed.
 
 Kept: Rtail L 1.25 with the tail at W 44.7 (Mref W 19.4, Rref L 2.885) and Cpad at 4 um by 4 um. All cases at 27 C and fast pass, with tt code 36 at +0.30% and 131 mVpp, and at tail -8% and +8% at +1.27% (47 mVpp) and -1.30% (184 mVpp). Slow still fails: code 36 at -4.9% and code 48 at -2.3% (150 mVpp), and code 16 does not settle (330 to 530 mVpp). Fast code 63 runs 4.6% low at 328 mVpp, and slow code 0 relaxes at 1.1 Vpp. Cold needs roughly 15% less tail than this law gives, but every tail law tried that takes current away at cold also flattens the amplitude over codes.
+
+In the whole circuit that tail left one of the five mismatch samples at tt decaying to a steady v2 (osc_start_mismatch failed with no oscillation), while osc_frequency read +0.42% at tt and fast and -3.14% at slow (`signoff run signoff/biquad.toml`, 2026-12-24). The tail went up by 7% (W 47.8 um, Mref W 20.8 um): all five samples at tt now oscillate at 112 to 249 mVpp, and osc_frequency reads -1.13% at tt and -6.78% at slow (`signoff sim signoff/biquad.toml osc --corner tt` and `--corner slow`). A part that does not oscillate cannot be trimmed, so the margin was put first and osc_frequency at slow stays open.
