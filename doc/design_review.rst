@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. Figures in the last column come from @RUN@ unless another run is named. A run that belongs to closing the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) is listed as not run yet, and stands on the open list as ``corner_closing_runs``.
+The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. Figures in the last column come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. A run that belongs to closing the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) is listed as not run yet, and stands on the open list as ``corner_closing_runs``.
 
 Findings on the plan
 --------------------
@@ -19,22 +19,22 @@ Findings on the plan
      - A standard NMOS in the input gate is below threshold at slow with a 0.9 V signal, so the gate's resistance moves the -90 degree point by about 10% and the count does not see it.
      - Both gates pair an NMOS with a pfet_01v8_lvt. The vin gate's NMOS is an nfet_01v8_lvt and the vcm gate's an nfet_01v8 (see the second reading, case 1, for why neither is native).
      - ac and osc at slow; ac and hd3 at slow with the input common mode at 0.85 and 0.95 V, switch overdrive printed.
-     - ac at slow runs (f0 @F0_SLOW@ MHz untrimmed) and osc at slow counts. The common-mode runs and the printed overdrive are not run yet.
+     - ac at slow runs (f0 15.00 MHz untrimmed) and osc at slow counts. The common-mode runs and the printed overdrive are not run yet.
    * - DR2
      - With plain mirrors the stage gain is 15 to 25, so the -90 degree point sits 2 to 3.6% above the oscillation.
      - Cascodes on both sides of each stage output, pfet_01v8_lvt mirrors.
      - osc at every corner (osc_frequency); the ota_stage block bench printing stage gain and mirror pole.
-     - Stage gain 168 at tt, 27 C (ota_stage block bench, ibias 13.8 uA). The diode-node pole is 1.63 GHz at tt, but the stage behaves as a single pole near 0.6 GHz because of the cascode source nodes (noted under design failures). osc_frequency @OSC_TT@% at tt, @OSC_FAST@% at fast, @OSC_SLOW@% at slow (missed, open).
+     - Stage gain 168 at tt, 27 C (ota_stage block bench, ibias 13.8 uA). The diode-node pole is 1.63 GHz at tt, but the stage behaves as a single pole near 0.6 GHz because of the cascode source nodes (noted under design failures). osc_frequency -1.13% at tt, -1.08% at fast, -6.78% at slow (missed, open).
    * - DR3
      - Output and test-pair losses reach 16% of gm2 at codes 48 to 63 and 85 C, so code 48 at fast need not oscillate.
      - Cascoded outputs and a loss budget of 4% of gm2.
      - osc at codes 0, 16, 48 and 63 at slow and fast, printing the growth time; osc_start at every corner.
-     - osc_start @START_TT@, @START_SLOW@ and @START_FAST@ us (tt, slow, fast). The trim bench counts codes 16 and 48 at every process corner (27 C, 1.8 V) and both oscillate. The four-code runs at slow and fast are not run yet.
+     - osc_start 0.17, 0.28 and 0.09 us (tt, slow, fast). The trim bench counts codes 16 and 48 at every process corner (27 C, 1.8 V) and both oscillate. The four-code runs at slow and fast are not run yet.
    * - DR4
      - A plain pair at a different density from the OTA does not follow it over code, so the count at code 16 may not start.
      - The plan took the same density as stage b's main pair. In simulation that pair did not limit the amplitude, so the pair now runs at a quarter of the density (noted under design failures).
      - As DR3, plus osc_start_mismatch (5 samples).
-     - osc_start_mismatch met at tt (worst @START_MM@ us). The pair still follows the stage poorly over temperature and code, which is what osc_frequency at slow and the trim miss show.
+     - osc_start_mismatch met at tt (worst 0.18 us). The pair still follows the stage poorly over temperature and code, which is what osc_frequency at slow and the trim miss show.
    * - DR5
      - A mirror in the test pair's path adds 33 to 195 fF to C2 and lowers the oscillation by up to 4.9%.
      - The vcm-side drain feeds v2 directly and a cascoded PMOS supplies only DC.
@@ -49,7 +49,7 @@ Findings on the plan
      - Counting one edge quantises by 1% or more at slow, and a 9 us run can end before done.
      - Both clk_osc edges are counted, start rises 2.5 us after test_en, the run lasts 11 us and fails without done, and the clk_osc-domain flops reset asynchronously.
      - osc at slow; the counter's reset test with clk_osc idle.
-     - Built in freq_counter and the osc bench. osc at slow counts @COUNT_SLOW@. The reset test is not built yet.
+     - Built in freq_counter and the osc bench. osc at slow counts 179 at code 36 (14.0 MHz). The reset test is not built yet.
    * - DR8
      - adc_bridge's default thresholds never see a 1.8 V clock as high; a run that starts in test mode gets no kick; a failed operating point can leave the bias at zero.
      - Thresholds at 0.35 and 0.65 of vdd; every test-mode run starts in normal mode and raises test_en with a 1 ns edge; every bench prints iref after its operating point.
@@ -59,17 +59,17 @@ Findings on the plan
      - At fast the output noise reaches 204 uVrms against 200.
      - Budget at fast: core 175, follower 65, bias 30 uVrms.
      - noise at fast with contributions by block and device.
-     - @NOISE_FAST@ uVrms at fast (core @NOISE_CORE@, DAC @NOISE_DAC@, follower @NOISE_FOL@, bias @NOISE_BIAS@).
+     - 147.1 uVrms at fast (core 135.2, DAC 38.1, follower 37.5, bias 11.6).
    * - DR10
      - The follower's sink carries the bias noise to vout, 130 uVrms at a ratio of 10.
      - The sink's gate is filtered at 12 kHz and the sink is degenerated by 0.2 V.
      - noise at fast, with contributions.
-     - Follower @NOISE_FOL@ uVrms at fast, within its 30 uVrms sink share plus the follower's own noise.
+     - Follower 37.5 uVrms at fast, within its 30 uVrms sink share plus the follower's own noise.
    * - DR11
      - With standard PMOS mirrors an input device at a 1.0 V gate leaves saturation at slow.
      - pfet_01v8_lvt mirrors and tails sized for 0.1 V of saturation voltage at a 0.80 V gate.
      - hd3 and ac at slow with the input common mode at 0.85 and 0.95 V, printing the least VDS - VDSAT.
-     - hd3 at slow with a 0.9 V common mode gives @HD3_SLOW@ dBc. The common-mode runs are not run yet.
+     - hd3 at slow with a 0.9 V common mode gives -75.5 dBc. The common-mode runs are not run yet.
 
 Second reading of the plan
 --------------------------
@@ -88,7 +88,7 @@ A second reading worked six more cases through the plan. Each held, and each is 
      - osc and trim count with vin at 0 V at every corner and all oscillate. The core block runs at slow gave the same frequency with vin open and at 0.9 V (before the model-behaviour fix noted under design failures).
    * - The trim bench retrimmed at each corner's temperature and supply, so a drifting part passed.
      - The trim bench counts at 27 C and 1.8 V for each process corner, keeps that code, and reads f0 at the corner's own temperature and supply.
-     - f0_trimmed @TRIM_TT@, @TRIM_SLOW@ and @TRIM_FAST@ MHz (tt, slow, fast). Slow and fast miss and are open, see below.
+     - f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Slow and fast miss and are open, see below.
    * - Peaking and trimmed f0 are set on the extracted core, but the ac and trim benches take the schematic.
      - The core is not drawn yet. Once it is, ac and trim must take its extracted netlist and fail when it is missing or older than the layout.
      - Not built yet; open as ``core_layout``.
@@ -105,4 +105,4 @@ A second reading worked six more cases through the plan. Each held, and each is 
 Open after this review
 ----------------------
 
-The rows that miss are f0_trimmed at slow and fast and osc_frequency at slow. Three causes were measured with the ac bench's deck at fixed codes. The counted frequency at slow falls below the -90 degree point because the test pair is stronger when cold and the oscillation grows until the stages compress. f0 at a fixed code moves @SUPPLY_DRIFT@ over the supply range, mostly from the OTA stage's own Gm. f0 at a fixed code moves @TEMP_DRIFT@ from 27 C to the corner temperatures. The budget for f0 after trim has no room for the last two, which the plan did not include.
+The rows that miss are f0_trimmed at slow and fast and osc_frequency at slow. Their causes were measured with the ac deck's circuit at fixed codes under the trim run's corner headers, with only the temperature and supply edited (one ngspice run a point, not part of CI; figures in the design failure note on f0 after trim). At 27 C and 1.8 V the count at code 16 runs 4.6 to 6.4% below the -90 degree point at every process corner, while code 48 is within 0.4%: the oscillation is large against the stages' linear range at low current, so the fit's slope is too steep. f0 at a fixed code moves -3.3% at slow (1.8 to 1.71 V) and +1.5% at fast (1.8 to 1.89 V) over the supply range, 2.7 of the 3.3% at slow from the two OTA stages themselves, where the cascode generators move the mirror outputs' VSD against their diodes. f0 at a fixed code moves -0.65% at slow (to -40 C) and +2.2% at fast (to 85 C) from 27 C. The counted frequency at slow falls below the -90 degree point because the test pair is stronger when cold and the oscillation grows until the stages compress. The plan's budget for f0 after trim has no room for the drift, which it did not include.

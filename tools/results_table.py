@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Print the README's results table from a signoff run.
+
+Reads the locked rows (signoff/biquad.limits.toml) and the values that
+`signoff run signoff/biquad.toml` wrote to build/signoff/biquad/spec/values.csv,
+and prints one Markdown row per specification row: its limit, the figure at
+tt, slow and fast (or the worst mismatch sample), and whether it is met.
+A row with no value is printed as not built yet.
+
+Usage: python3 tools/results_table.py [values.csv] [limits.toml]
+"""
+import csv
+import sys
+import tomllib
+
+CORNERS = ["tt", "slow", "fast"]
+
+
+def figure(x):
+    return f"{x:.4g}"
+
+
+def limit_text(spec):
+    lo, hi, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    if lo is not None and hi is not None:
+        text = f"{lo:g} to {hi:g}"
+    elif lo is not None:
+        text = f"at least {lo:g}"
+    elif hi is not None:
+        text = f"at most {hi:g}"
+    else:
+        return f"none ({unit})" if unit else "none"
+    return f"{text} {unit}".strip()
+
+
+def main(values_path, limits_path):
+    with open(limits_path, "rb") as f:
+        specs = tomllib.load(f)["spec"]
+    values = {}
+    with open(values_path, newline="") as f:
+        for row in csv.DictReader(f):
+            where, value = row["where"], float(row["value"])
+            entry = values.setdefault(row["row"], {"samples": []})
+            if "sample" in where:
+                entry["samples"].append(value)
+            else:
+                entry[where] = value
+    print("| Row | Limit | tt | slow | fast | Status |")
+    print("|---|---|---|---|---|---|")
+    for spec in specs:
+        lo, hi = spec.get("min"), spec.get("max")
+        entry = values.get(spec["name"], {"samples": []})
+        measured = [entry[c] for c in CORNERS if c in entry] + entry["samples"]
+        if entry["samples"]:
+            worst = max(entry["samples"], key=abs)
+            cells = [f"{figure(worst)}, worst of {len(entry['samples'])} samples", "", ""]
+        else:
+            cells = [figure(entry[c]) if c in entry else "" for c in CORNERS]
+        if not measured:
+            status = "not built yet"
+        elif lo is None and hi is None:
+            status = "reported"
+        elif all((lo is None or x >= lo) and (hi is None or x <= hi) for x in measured):
+            status = "met"
+        else:
+            status = "missed, open"
+        if spec.get("stretch"):
+            status += " (stretch row)"
+        print(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    main(args[0] if args else "build/signoff/biquad/spec/values.csv",
+         args[1] if len(args) > 1 else "signoff/biquad.limits.toml")

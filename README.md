@@ -12,7 +12,7 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
 
 ## Results
 
-@RESULTS@
+The dhole-biquad datasheet, under doc, holds the figures of every row at tt, slow and fast, the frequency response and the trim procedure. In `signoff run signoff/biquad.toml` on commit d436c5c (2026-12-25), on the schematic: f0 at the nominal code is 20.23 MHz at tt (19.2 to 20.8), and every transistor row is met at every corner except f0 after trim at slow (19.19 MHz) and fast (22.09 MHz) and the counted frequency at slow (-6.78%), which stand on the open list, signoff/pending. The Verilog-A model, the counter's own bench and its flow are not built yet and are on the same list.
 
 ## Using it
 
@@ -38,4 +38,5 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 | meas | Python measurements on ngspice raw files (f0, peaking, -3 dB, HD3, noise contributions) |
 | tests | tests of the measurements, with their cases in tests/cases |
 | signoff | the specification's locked rows, the project's configuration and the open list |
-| doc | the design review table and the notes on design failures |
+| doc | the datasheet and its plot, the design review table and the notes on design failures |
+| tools | generators of the datasheet's results table and plot, run by hand after a signoff run (the plot needs matplotlib, which CI neither installs nor runs) |
