@@ -2,11 +2,19 @@
 
 import sys
 
-from .raw import RawFileError
+from .raw import RawFileError, read_raw
 
 
 class MeasurementError(Exception):
     """A figure that the data can't give."""
+
+
+def read_transient(path):
+    """The first plot of a raw file, which must be a transient analysis."""
+    plot = read_raw(path)
+    if plot.complex or plot.names[0].lower() != "time":
+        raise MeasurementError(f"{path}: plot {plot.plotname!r} is not a transient analysis")
+    return plot
 
 
 def print_figures(figures, stream=None):

@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from .figures import MeasurementError, run
-from .raw import read_raw
+from .figures import MeasurementError, read_transient, run
 
 SAMPLES_PER_PERIOD = 128
 
@@ -71,9 +70,7 @@ def hd_figures(time, signal, frequency, periods):
 
 
 def measure_file(path, node, frequency, periods):
-    plot = read_raw(path)
-    if plot.complex or plot.names[0].lower() != "time":
-        raise MeasurementError(f"{path}: plot {plot.plotname!r} is not a transient analysis")
+    plot = read_transient(path)
     return hd_figures(plot.scale, plot.vector(node), frequency, periods)
 
 

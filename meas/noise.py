@@ -6,18 +6,10 @@ import re
 import sys
 
 from .figures import MeasurementError, run
-from .raw import RawFileError, read_plots
+from .raw import RawFileError, canonical, read_plots
 
 TOTAL = "onoise_total"
 GENERATOR = re.compile(r"^(?P<device>.+)\.(?P<generator>id|1overf|rd|rs|rg|rbody|rhead|igs|igd|igb|corl|ibd|ibs|rgeo)$")
-
-
-def bare(name):
-    """Vector name without the v(...) that ngspice's HSPICE-compatible mode writes around it."""
-    name = name.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
 
 
 def device_of(name):
@@ -40,7 +32,7 @@ def contributions(names, values):
     """Integrated noise by device and by block, in volts rms, largest first."""
     terms = {}
     for name, value in zip(names, values):
-        name = bare(name)
+        name = canonical(name)
         if name.startswith(TOTAL) and name != TOTAL:
             terms[name] = value
     # ngspice writes a device's own total beside its generators (m1, m1.id, m1.1overf;
@@ -68,14 +60,13 @@ def contributions(names, values):
 
 
 def measure_file(path, count):
-    plots = [plot for plot in read_plots(path) if any(bare(name) == TOTAL for name in plot.names)]
+    plots = [plot for plot in read_plots(path) if any(canonical(name) == TOTAL for name in plot.names)]
     if not plots:
         raise RawFileError(f"{path}: no plot holds {TOTAL}")
     plot = plots[-1]
-    names = plot.names
-    values = [float(abs(plot.vectors[name][-1])) for name in names]
-    total = values[[bare(name) for name in names].index(TOTAL)]
-    devices, blocks = contributions(names, values)
+    values = [float(abs(plot.vectors[name][-1])) for name in plot.names]
+    total = float(abs(plot.vector(TOTAL)[-1]))
+    devices, blocks = contributions(plot.names, values)
     for name, value in blocks:
         print(f"block {name}: {value * 1e6:.1f} uVrms")
     for name, value in devices[:count]:

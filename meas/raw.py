@@ -26,9 +26,9 @@ class Plot:
 
     def vector(self, name):
         """Look a vector up by name, case-insensitively; v(x) and x are the same node."""
-        wanted = _canonical(name)
+        wanted = canonical(name)
         for stored in self.names:
-            if _canonical(stored) == wanted:
+            if canonical(stored) == wanted:
                 return self.vectors[stored]
         raise RawFileError(
             f"vector {name!r} not found in plot {self.plotname!r}; "
@@ -36,7 +36,8 @@ class Plot:
         )
 
 
-def _canonical(name):
+def canonical(name):
+    """Vector name in lower case, without the v(...) around a node voltage."""
     name = name.strip().lower()
     if name.startswith("v(") and name.endswith(")") and "," not in name:
         name = name[2:-1]

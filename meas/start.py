@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from .figures import MeasurementError, run
-from .raw import read_raw
+from .figures import MeasurementError, read_transient, run
 
 SETTLED_SHARE = 0.9
 LEAST_CYCLES = 10
@@ -62,9 +61,7 @@ def start_figures(time, signal, enable, settle_from, settle_to):
 
 
 def measure_file(path, node, enable, settle_from, settle_to):
-    plot = read_raw(path)
-    if plot.complex or plot.names[0].lower() != "time":
-        raise MeasurementError(f"{path}: plot {plot.plotname!r} is not a transient analysis")
+    plot = read_transient(path)
     return start_figures(plot.scale, plot.vector(node), enable, settle_from, settle_to)
 
 

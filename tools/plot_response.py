@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from meas.ac import gain_db  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 
 CORNERS = [("tt", "tab:blue"), ("slow", "tab:green"), ("fast", "tab:red")]
@@ -26,9 +27,7 @@ CORNERS = [("tt", "tab:blue"), ("slow", "tab:green"), ("fast", "tab:red")]
 
 def response(path):
     plot = read_raw(path)
-    frequency = np.real(plot.scale)
-    gain = np.abs(plot.vector("v(vout)") / plot.vector("v(vsig)"))
-    return frequency, 20 * np.log10(gain)
+    return np.real(plot.scale), gain_db(plot.vector("v(vsig)"), plot.vector("v(vout)"))
 
 
 def trimmed_raw(run, corner):
