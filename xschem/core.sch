@@ -270,6 +270,7 @@ C {lab_pin.sym} 500 1330 0 0 {name=l1_Minv1_p lab=en_b}
 C {lab_pin.sym} 460 1300 0 1 {name=l2_Minv1_p lab=test_en}
 C {lab_pin.sym} 500 1270 0 0 {name=l3_Minv1_p lab=vdd}
 C {lab_pin.sym} 500 1300 0 0 {name=l4_Minv1_p lab=vdd}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} 420 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=Minv1_n
 W=1
 L=0.15
@@ -280,6 +281,7 @@ C {lab_pin.sym} 980 1270 0 0 {name=l1_Minv1_n lab=en_b}
 C {lab_pin.sym} 940 1300 0 1 {name=l2_Minv1_n lab=test_en}
 C {lab_pin.sym} 980 1330 0 0 {name=l3_Minv1_n lab=vss}
 C {lab_pin.sym} 980 1300 0 0 {name=l4_Minv1_n lab=vss}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} 900 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1300 0 0 {name=Minv2_p
 W=2
 L=0.15
@@ -290,6 +292,7 @@ C {lab_pin.sym} 1460 1330 0 0 {name=l1_Minv2_p lab=en}
 C {lab_pin.sym} 1420 1300 0 1 {name=l2_Minv2_p lab=en_b}
 C {lab_pin.sym} 1460 1270 0 0 {name=l3_Minv2_p lab=vdd}
 C {lab_pin.sym} 1460 1300 0 0 {name=l4_Minv2_p lab=vdd}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} 1380 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=Minv2_n
 W=1
 L=0.15
@@ -300,6 +303,7 @@ C {lab_pin.sym} 1940 1270 0 0 {name=l1_Minv2_n lab=en}
 C {lab_pin.sym} 1900 1300 0 1 {name=l2_Minv2_n lab=en_b}
 C {lab_pin.sym} 1940 1330 0 0 {name=l3_Minv2_n lab=vss}
 C {lab_pin.sym} 1940 1300 0 0 {name=l4_Minv2_n lab=vss}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} 1860 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=Rdelay
 W=0.35
 L=200
@@ -328,6 +332,7 @@ C {lab_pin.sym} 980 1590 0 0 {name=l1_Minv3_p lab=dly_b}
 C {lab_pin.sym} 940 1560 0 1 {name=l2_Minv3_p lab=rc}
 C {lab_pin.sym} 980 1530 0 0 {name=l3_Minv3_p lab=vdd}
 C {lab_pin.sym} 980 1560 0 0 {name=l4_Minv3_p lab=vdd}
+T {half size, a light load on the slow RC node} 900 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1560 0 0 {name=Minv3_n
 W=0.5
 L=0.15
@@ -338,6 +343,7 @@ C {lab_pin.sym} 1460 1530 0 0 {name=l1_Minv3_n lab=dly_b}
 C {lab_pin.sym} 1420 1560 0 1 {name=l2_Minv3_n lab=rc}
 C {lab_pin.sym} 1460 1590 0 0 {name=l3_Minv3_n lab=vss}
 C {lab_pin.sym} 1460 1560 0 0 {name=l4_Minv3_n lab=vss}
+T {half size, a light load on the slow RC node} 1380 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 1560 0 0 {name=Minv4_p
 W=2
 L=0.15
@@ -348,6 +354,7 @@ C {lab_pin.sym} 1940 1590 0 0 {name=l1_Minv4_p lab=dly}
 C {lab_pin.sym} 1900 1560 0 1 {name=l2_Minv4_p lab=dly_b}
 C {lab_pin.sym} 1940 1530 0 0 {name=l3_Minv4_p lab=vdd}
 C {lab_pin.sym} 1940 1560 0 0 {name=l4_Minv4_p lab=vdd}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} 1860 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=Minv4_n
 W=1
 L=0.15
@@ -358,6 +365,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=l1_Minv4_n lab=dly}
 C {lab_pin.sym} -20 1820 0 1 {name=l2_Minv4_n lab=dly_b}
 C {lab_pin.sym} 20 1850 0 0 {name=l3_Minv4_n lab=vss}
 C {lab_pin.sym} 20 1820 0 0 {name=l4_Minv4_n lab=vss}
+T {logic drive, PMOS twice the NMOS for a mid-supply trip point} -60 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1820 0 0 {name=Minv5_p
 W=2
 L=0.15
@@ -368,6 +376,7 @@ C {lab_pin.sym} 500 1850 0 0 {name=l1_Minv5_p lab=kick}
 C {lab_pin.sym} 460 1820 0 1 {name=l2_Minv5_p lab=dly_b}
 C {lab_pin.sym} 500 1790 0 0 {name=l3_Minv5_p lab=vdd}
 C {lab_pin.sym} 500 1820 0 0 {name=l4_Minv5_p lab=vdd}
+T {drives Ckick, its edge makes the kick} 420 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1820 0 0 {name=Minv5_n
 W=1
 L=0.15
@@ -378,6 +387,7 @@ C {lab_pin.sym} 980 1790 0 0 {name=l1_Minv5_n lab=kick}
 C {lab_pin.sym} 940 1820 0 1 {name=l2_Minv5_n lab=dly_b}
 C {lab_pin.sym} 980 1850 0 0 {name=l3_Minv5_n lab=vss}
 C {lab_pin.sym} 980 1820 0 0 {name=l4_Minv5_n lab=vss}
+T {drives Ckick, its edge makes the kick} 900 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1820 0 0 {name=Ckick
 W=4.85
 L=4.85

@@ -38,6 +38,11 @@ proc mim {name nets attrs {comment ""}} {
 proc rhp {name nets attrs {comment ""}} {
     dev $name sky130_fd_pr/res_high_po.sym $nets [concat $attrs [list model res_high_po spiceprefix X]] $comment
 }
+# a CMOS inverter of standard-VT devices at L 0.15, as M<name>_p and M<name>_n
+proc inverter {name in out wp wn comment {vdd vdd} {vss vss}} {
+    pfet M${name}_p pfet_01v8 [list D $out G $in S $vdd B $vdd] [list W $wp L 0.15 nf 1] $comment
+    nfet M${name}_n nfet_01v8 [list D $out G $in S $vss B $vss] [list W $wn L 0.15 nf 1] $comment
+}
 proc sub {name block nets {comment ""}} {
     dev $name $block.sym $nets {} $comment
 }
