@@ -86,6 +86,7 @@ spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_Rfilter_0 lab=ibias}
 C {lab_pin.sym} 960 290 0 0 {name=l2_Rfilter_0 lab=rf1}
 C {lab_pin.sym} 940 260 0 1 {name=l3_Rfilter_0 lab=vss}
+T {one of four in series, narrow for high resistance in little area} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=Rfilter_1
 W=0.35
 L=450
@@ -94,6 +95,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1440 230 0 0 {name=l1_Rfilter_1 lab=rf1}
 C {lab_pin.sym} 1440 290 0 0 {name=l2_Rfilter_1 lab=rf2}
 C {lab_pin.sym} 1420 260 0 1 {name=l3_Rfilter_1 lab=vss}
+T {one of four in series, narrow for high resistance in little area} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 260 0 0 {name=Rfilter_2
 W=0.35
 L=450
@@ -102,6 +104,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1920 230 0 0 {name=l1_Rfilter_2 lab=rf2}
 C {lab_pin.sym} 1920 290 0 0 {name=l2_Rfilter_2 lab=rf3}
 C {lab_pin.sym} 1900 260 0 1 {name=l3_Rfilter_2 lab=vss}
+T {one of four in series, narrow for high resistance in little area} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=Rfilter_3
 W=0.35
 L=450
@@ -110,6 +113,7 @@ spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l1_Rfilter_3 lab=rf3}
 C {lab_pin.sym} 0 550 0 0 {name=l2_Rfilter_3 lab=ngate}
 C {lab_pin.sym} -20 520 0 1 {name=l3_Rfilter_3 lab=vss}
+T {one of four in series, narrow for high resistance in little area} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 520 0 0 {name=Cfilter_0
 W=30
 L=30
@@ -118,6 +122,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 490 0 0 {name=l1_Cfilter_0 lab=ngate}
 C {lab_pin.sym} 480 550 0 0 {name=l2_Cfilter_0 lab=vss}
+T {one of four in parallel, sets the filter pole with Rfilter} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=Cfilter_1
 W=30
 L=30
@@ -126,6 +131,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 0 {name=l1_Cfilter_1 lab=ngate}
 C {lab_pin.sym} 960 550 0 0 {name=l2_Cfilter_1 lab=vss}
+T {one of four in parallel, sets the filter pole with Rfilter} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 520 0 0 {name=Cfilter_2
 W=30
 L=30
@@ -134,6 +140,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 490 0 0 {name=l1_Cfilter_2 lab=ngate}
 C {lab_pin.sym} 1440 550 0 0 {name=l2_Cfilter_2 lab=vss}
+T {one of four in parallel, sets the filter pole with Rfilter} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=Cfilter_3
 W=30
 L=30
@@ -142,6 +149,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1920 490 0 0 {name=l1_Cfilter_3 lab=ngate}
 C {lab_pin.sym} 1920 550 0 0 {name=l2_Cfilter_3 lab=vss}
+T {one of four in parallel, sets the filter pole with Rfilter} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MSINK
 W=100
 L=1

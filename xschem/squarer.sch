@@ -21,6 +21,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1_Men_p lab=en_b}
 C {lab_pin.sym} -20 0 0 1 {name=l2_Men_p lab=en}
 C {lab_pin.sym} 20 -30 0 0 {name=l3_Men_p lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Men_p lab=vdd}
+T {drives only the header and hold gates, small} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=Men_n
 W=0.5
 L=0.15
@@ -31,6 +32,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l1_Men_n lab=en_b}
 C {lab_pin.sym} 460 0 0 1 {name=l2_Men_n lab=en}
 C {lab_pin.sym} 500 30 0 0 {name=l3_Men_n lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Men_n lab=vss}
+T {drives only the header and hold gates, small} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=Mheader
 W=4
 L=0.15
@@ -92,6 +94,7 @@ spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_Rfb_0 lab=y}
 C {lab_pin.sym} 960 290 0 0 {name=l2_Rfb_0 lab=fm}
 C {lab_pin.sym} 940 260 0 1 {name=l3_Rfb_0 lab=vss}
+T {one of five in series, narrow for high resistance in little area} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=Rfb_1
 W=0.35
 L=450
@@ -100,6 +103,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1440 230 0 0 {name=l1_Rfb_1 lab=fm}
 C {lab_pin.sym} 1440 290 0 0 {name=l2_Rfb_1 lab=f2}
 C {lab_pin.sym} 1420 260 0 1 {name=l3_Rfb_1 lab=vss}
+T {one of five in series, narrow for high resistance in little area} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 260 0 0 {name=Rfb_2
 W=0.35
 L=450
@@ -108,6 +112,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1920 230 0 0 {name=l1_Rfb_2 lab=f2}
 C {lab_pin.sym} 1920 290 0 0 {name=l2_Rfb_2 lab=f3}
 C {lab_pin.sym} 1900 260 0 1 {name=l3_Rfb_2 lab=vss}
+T {one of five in series, narrow for high resistance in little area} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=Rfb_3
 W=0.35
 L=450
@@ -116,6 +121,7 @@ spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l1_Rfb_3 lab=f3}
 C {lab_pin.sym} 0 550 0 0 {name=l2_Rfb_3 lab=f4}
 C {lab_pin.sym} -20 520 0 1 {name=l3_Rfb_3 lab=vss}
+T {one of five in series, narrow for high resistance in little area} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 520 0 0 {name=Rfb_4
 W=0.35
 L=450
@@ -124,6 +130,7 @@ spiceprefix=X}
 C {lab_pin.sym} 480 490 0 0 {name=l1_Rfb_4 lab=f4}
 C {lab_pin.sym} 480 550 0 0 {name=l2_Rfb_4 lab=x}
 C {lab_pin.sym} 460 520 0 1 {name=l3_Rfb_4 lab=vss}
+T {one of five in series, narrow for high resistance in little area} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=Cmid
 W=15
 L=15

@@ -108,6 +108,7 @@ C {lab_pin.sym} 1460 290 0 0 {name=l1_Mref_load lab=pb}
 C {lab_pin.sym} 1420 260 0 1 {name=l2_Mref_load lab=pb}
 C {lab_pin.sym} 1460 230 0 0 {name=l3_Mref_load lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_Mref_load lab=vdd}
+T {diode of the DC source, same size as Msource} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=Mpboff
 W=1
 L=0.15

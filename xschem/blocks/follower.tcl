@@ -19,10 +19,10 @@ for {set unit 0} {$unit < 5} {incr unit} {
 # bias filter, 12 kHz
 set nodes {ibias rf1 rf2 rf3 ngate}
 for {set unit 0} {$unit < 4} {incr unit} {
-    rhp Rfilter_$unit [list P [lindex $nodes $unit] M [lindex $nodes $unit+1] B vss] {W 0.35 L 450} ""
+    rhp Rfilter_$unit [list P [lindex $nodes $unit] M [lindex $nodes $unit+1] B vss] {W 0.35 L 450} "one of four in series, narrow for high resistance in little area"
 }
 for {set unit 0} {$unit < 4} {incr unit} {
-    mim Cfilter_$unit {c0 ngate c1 vss} {W 30 L 30 MF 1} ""
+    mim Cfilter_$unit {c0 ngate c1 vss} {W 30 L 30 MF 1} "one of four in parallel, sets the filter pole with Rfilter"
 }
 
 # sink

@@ -22,7 +22,7 @@ nfet Mb nfet_01v8_lvt {D v2 G vcm S ts B vss} {W 60 L 0.5 nf 30} "quarter densit
 # DC source into v2
 nfet Mref nfet_01v8_lvt {D pb G tbias S rr B vss} {W 20.8 L 0.5 nf 13} "half the tail at VDS 1.1 V"
 rhp Rref {P rr M vss B vss} {W 2.85 L 2.885} "as Rtail, scaled"
-pfet Mref_load pfet_01v8_lvt {D pb G pb S vdd B vdd} {W 6 L 0.35 nf 2} ""
+pfet Mref_load pfet_01v8_lvt {D pb G pb S vdd B vdd} {W 6 L 0.35 nf 2} "diode of the DC source, same size as Msource"
 pfet Mpboff pfet_01v8 {D pb G en S vdd B vdd} {W 1 L 0.15 nf 1} "source off outside test mode"
 pfet Msource pfet_01v8_lvt {D so G pb S vdd B vdd} {W 6 L 0.35 nf 2} "copy of Mref_load"
 pfet Msourcec pfet_01v8_lvt {D v2 G pcas S so B vdd} {W 24 L 0.5 nf 6} "as stage output cascode"
