@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl sim test unit signoff clean
+.PHONY: all schematics netlists rtl sim test unit signoff corners clean
 
 all: schematics netlists rtl
 
@@ -49,6 +49,10 @@ test: all unit signoff
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the crossings of the specification's ranges, outside CI; minutes, writes doc/corners.md
+corners: all
+	tclsh tools/corners.tcl
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ proc count_run {name code {extra ""}} {
     set deck [string map [list {$RAW} $raw] $testmode]
     set text [spice $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$deck"]
     set result [dict create]
-    foreach figure {iref_ua done_us count} {
+    foreach figure {iref_ua done_us count duty_pct} {
         dict set result $figure [value $text $figure]
     }
 
@@ -79,10 +79,11 @@ proc count_run {name code {extra ""}} {
     return $result
 }
 
-# normal-mode response at a code: f0_mhz, f3db_mhz, peaking_db, gain_db
-proc ac_run {name code} {
+# normal-mode response at a code: f0_mhz, f3db_mhz, peaking_db, gain_db; extra lines as in count_run
+proc ac_run {name code {extra ""}} {
     global fixture dir
     spice $name "$fixture
+$extra
 .param code=$code
 vten test_en 0 0
 .control

@@ -19,7 +19,7 @@ adac [count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
 .model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
 .control
-save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
+save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(vdd) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
 tran 0.1n 11u
 meas tran iref_a find @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] at=0
 let iref_ua = abs(iref_a) * 1e6
@@ -32,6 +32,13 @@ foreach node count0_a count1_a count2_a count3_a count4_a count5_a count6_a coun
   let count = count + bit * (level gt 0.5)
   let bit = bit * 2
 end
-print iref_ua done_us count
+* clk_out's duty cycle over 20 settled periods
+let half_supply = v(vdd)[0] / 2
+meas tran t_first when v(clk_out)=$&half_supply rise=1 from=8u
+meas tran t_last when v(clk_out)=$&half_supply rise=21 from=8u
+let clk_high = v(clk_out) gt half_supply
+meas tran high_time integ clk_high from=$&t_first to=$&t_last
+let duty_pct = 100 * high_time / (t_last - t_first)
+print iref_ua done_us count duty_pct
 write $RAW v(xdut.v2)
 .endc

@@ -1,26 +1,32 @@
 #!/usr/bin/env tclsh
-# Two-code trim as the production tester runs it. We count at codes 16 and 48 at
-# 27 C and 1.8 V, fit f0^2 = A + B*I(code) on the DAC's current table, and take the
-# code nearest 20 MHz. The code pins are then static, so f0 is measured at that
-# code at the corner's own temperature and supply, and drift is not trimmed out.
+# Two-count trim as the production tester runs it, then f0 at the chosen code over temperature and supply.
 
 source [file join [pwd] benches tester.tcl]
 
 set target 20e6
-set codes {16 48}
+set nominal 36
+set tester_conditions ".temp 27\n.param vdd=1.8"
 
-# DAC current table, I0 = 1
+# DAC current table, I(0) = 1
 proc current {code} {
     return [expr {pow(1.025, $code)}]
 }
 
-foreach code $codes {
-    set counted [count_run count$code $code ".temp 27\n.param vdd=1.8"]
-    set frequency($code) [dict get $counted frequency]
-    puts "count_code$code = [dict get $counted count]"
+# counts at the nominal code and at 16 codes to the side of the target
+set counted [count_run count$nominal $nominal $tester_conditions]
+set frequency($nominal) [dict get $counted frequency]
+puts "count_code$nominal = [dict get $counted count]"
+if {$frequency($nominal) < $target} {
+    set second [expr {$nominal + 16}]
+} else {
+    set second [expr {$nominal - 16}]
 }
+set counted [count_run count$second $second $tester_conditions]
+set frequency($second) [dict get $counted frequency]
+puts "count_code$second = [dict get $counted count]"
 
-lassign $codes low high
+# f0^2 = A + B*I(code) through both counts, then the code nearest the target
+lassign [lsort -integer [list $nominal $second]] low high
 set slope [expr {($frequency($high)**2 - $frequency($low)**2) / ([current $high] - [current $low])}]
 set offset [expr {$frequency($low)**2 - $slope * [current $low]}]
 set best -1
@@ -36,9 +42,19 @@ for {set code 0} {$code < 64} {incr code} {
 if {$best < 0} {
     error "the fit predicts no positive f0 at any code"
 }
-puts "predicted_mhz = [expr {sqrt($offset + $slope * [current $best]) / 1e6}]"
-
-set trimmed [ac_run ac$best $best]
-puts "f0_mhz = [dict get $trimmed f0_mhz]"
-puts "f3db_mhz = [dict get $trimmed f3db_mhz]"
+set predicted [expr {sqrt($offset + $slope * [current $best])}]
 puts "code = $best"
+puts "predicted_mhz = [expr {$predicted / 1e6}]"
+
+# the code pins stay static from here on
+set readings [list 27 1.8 -40 1.71 -40 1.89 85 1.71 85 1.89]
+foreach {temp vdd} $readings {
+    set name ac${best}_t${temp}_v${vdd}
+    set trimmed [ac_run $name $best ".temp $temp\n.param vdd=$vdd"]
+    puts "reading $name: f0 [dict get $trimmed f0_mhz] MHz"
+    puts "f0_mhz = [dict get $trimmed f0_mhz]"
+    puts "f3db_mhz = [dict get $trimmed f3db_mhz]"
+    if {$temp == 27 && $vdd == 1.8} {
+        puts "prediction_error_pct = [expr {100.0 * ($predicted / ([dict get $trimmed f0_mhz] * 1e6) - 1)}]"
+    }
+}

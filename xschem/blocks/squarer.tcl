@@ -14,7 +14,7 @@ nfet Mhold nfet_01v8 {D out G en_b S vss B vss} {W 1 L 0.15 nf 1} "out low outsi
 
 # coupling and self-biased first inverter
 mim Cin {c0 in c1 x} {W 4.6 L 4.6 MF 1} "45 fF, the only load on vout"
-pfet Mp1 pfet_01v8 {D y G x S vsw B vdd} {W 1 L 0.15 nf 1} "small, low crowbar current at the trip point"
+pfet Mp1 pfet_01v8 {D y G x S vsw B vdd} {W 3 L 0.15 nf 1} "with Mp2, sets the 50% duty cycle"
 nfet Mn1 nfet_01v8 {D y G x S vss B vss} {W 0.42 L 0.15 nf 1} "small, low crowbar current at the trip point"
 
 # The feedback resistor is tapped near the output and the tap is held by Cmid, so that the
@@ -27,8 +27,8 @@ rhp Rfb_4 {P f4 M x B vss} {W 0.35 L 450} "one of five in series, narrow for hig
 mim Cmid {c0 fm c1 vss} {W 15 L 15 MF 1} "0.5 pF, 25 kOhm at 13 MHz"
 
 # gain stages
-pfet Mp2 pfet_01v8 {D z G y S vsw B vdd} {W 1 L 0.15 nf 1} "same trip point as Mp1 and Mn1"
-nfet Mn2 nfet_01v8 {D z G y S vss B vss} {W 0.42 L 0.15 nf 1} "same trip point as Mp1 and Mn1"
+pfet Mp2 pfet_01v8 {D z G y S vsw B vdd} {W 0.6 L 0.15 nf 1} "trip point below Mp1 and Mn1, for the 50% duty cycle"
+nfet Mn2 nfet_01v8 {D z G y S vss B vss} {W 0.42 L 0.15 nf 1} "minimum, a light load on y"
 pfet Mp3 pfet_01v8 {D out G z S vsw B vdd} {W 2 L 0.15 nf 1} "drives the counter input"
 nfet Mn3 nfet_01v8 {D out G z S vss B vss} {W 1 L 0.15 nf 1} "drives the counter input"
 
