@@ -65,7 +65,7 @@ C {lab_pin.sym} 1920 -30 0 0 {name=l1_Cin lab=in}
 C {lab_pin.sym} 1920 30 0 0 {name=l2_Cin lab=x}
 T {45 fF, the only load on vout} 1860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mp1
-W=1
+W=3
 L=0.15
 nf=1
 model=pfet_01v8
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l1_Mp1 lab=y}
 C {lab_pin.sym} -20 260 0 1 {name=l2_Mp1 lab=x}
 C {lab_pin.sym} 20 230 0 0 {name=l3_Mp1 lab=vsw}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mp1 lab=vdd}
-T {small, low crowbar current at the trip point} -60 320 0 0 0.2 0.2 {}
+T {with Mp2, sets the 50% duty cycle} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 260 0 0 {name=Mn1
 W=0.42
 L=0.15
@@ -141,7 +141,7 @@ C {lab_pin.sym} 960 490 0 0 {name=l1_Cmid lab=fm}
 C {lab_pin.sym} 960 550 0 0 {name=l2_Cmid lab=vss}
 T {0.5 pF, 25 kOhm at 13 MHz} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 520 0 0 {name=Mp2
-W=1
+W=0.6
 L=0.15
 nf=1
 model=pfet_01v8
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1460 550 0 0 {name=l1_Mp2 lab=z}
 C {lab_pin.sym} 1420 520 0 1 {name=l2_Mp2 lab=y}
 C {lab_pin.sym} 1460 490 0 0 {name=l3_Mp2 lab=vsw}
 C {lab_pin.sym} 1460 520 0 0 {name=l4_Mp2 lab=vdd}
-T {same trip point as Mp1 and Mn1} 1380 580 0 0 0.2 0.2 {}
+T {trip point below Mp1 and Mn1, for the 50% duty cycle} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=Mn2
 W=0.42
 L=0.15
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1940 490 0 0 {name=l1_Mn2 lab=z}
 C {lab_pin.sym} 1900 520 0 1 {name=l2_Mn2 lab=y}
 C {lab_pin.sym} 1940 550 0 0 {name=l3_Mn2 lab=vss}
 C {lab_pin.sym} 1940 520 0 0 {name=l4_Mn2 lab=vss}
-T {same trip point as Mp1 and Mn1} 1860 580 0 0 0.2 0.2 {}
+T {minimum, a light load on y} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mp3
 W=2
 L=0.15
