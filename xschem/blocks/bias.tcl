@@ -7,28 +7,54 @@ pin vdd inout
 pin vss inout
 
 # beta multiplier
+# M1 and M2 are columns of short devices in series, so that they keep the
+# temperature behaviour of the stages' L 0.5 devices with the area that matching needs.
+proc column {name drain gate source count width length comment} {
+    set nodes [list $drain]
+    for {set index 1} {$index < $count} {incr index} {
+        lappend nodes ${name}_$index
+    }
+    lappend nodes $source
+    for {set index 0} {$index < $count} {incr index} {
+        nfet ${name}_$index nfet_01v8_lvt [list D [lindex $nodes $index] G $gate S [lindex $nodes $index+1] B vss] [list W $width L $length nf 1] $comment
+    }
+}
+set series 8
+set width 8
+set length 0.5
 for {set unit 0} {$unit < 4} {incr unit} {
-    nfet M1_$unit nfet_01v8_lvt {D n1 G n1 S vss B vss} {W 1.2 L 0.5 nf 1} "four units, sets mismatch of iref"
+    column M1_$unit n1 a vss $series $width $length "one column of M1"
 }
 for {set unit 0} {$unit < 16} {incr unit} {
-    nfet M2_$unit nfet_01v8_lvt {D n2 G n1 S rs B vss} {W 1.2 L 0.5 nf 1} "four times M1"
+    column M2_$unit n2 a rs $series $width $length "four times M1"
 }
-nfet Mc1 nfet_01v8_lvt {D ng G ng S n1 B vss} {W 2.4 L 0.5 nf 1} "cascode diode, sets the Mc2 gate"
-nfet Mc2 nfet_01v8_lvt {D pg G ng S n2 B vss} {W 2.4 L 0.5 nf 1} "holds M2 drain near M1 drain"
-pfet Mp1 pfet_01v8_lvt {D ng G pg S vdd B vdd} {W 12 L 4 nf 3} "long for supply rejection"
-pfet Mp2 pfet_01v8_lvt {D pg G pg S vdd B vdd} {W 12 L 4 nf 3} "copy of Mp1"
+nfet Mc1 nfet_01v8_lvt {D a G ncas S n1 B vss} {W 4 L 0.5 nf 1} "low-voltage diode cascode"
+nfet Mc2 nfet_01v8_lvt {D b G ncas S n2 B vss} {W 4 L 0.5 nf 1} "as Mc1"
+pfet Mp1 pfet_01v8_lvt {D p1 G b S vdd B vdd} {W 24 L 9 nf 2} "strong inversion and area for matching"
+pfet Mp2 pfet_01v8_lvt {D p2 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp1"
+pfet Mp1c pfet_01v8_lvt {D a G pcas S p1 B vdd} {W 8 L 1 nf 2} "holds Mp1 at the VSD of Mp2"
+pfet Mp2c pfet_01v8_lvt {D b G pcas S p2 B vdd} {W 8 L 1 nf 2} "as Mp1c"
 
 # sets the current, gm1 = 1/R
-rhp Rset {P rs M vss B vss} {W 1.41 L 40.8} "retune L for f0"
+rhp Rset {P rs M vss B vss} {W 1.41 L 43.8} "retune L for f0"
 
-# outputs
-pfet MREF pfet_01v8_lvt {D iref G pg S vdd B vdd} {W 12 L 4 nf 3} "copy of Mp1, 5 uA to the DAC"
-pfet Mfol pfet_01v8_lvt {D ifol G pg S vdd B vdd} {W 9.6 L 4 nf 3} "0.8 of Mp1, keeps the follower sink saturated at fast"
+# outputs, cascoded like Mp2
+pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp2, 5.9 uA to the DAC"
+pfet MREFc pfet_01v8_lvt {D iref G pcas S r1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
+pfet Mfol pfet_01v8_lvt {D f1 G b S vdd B vdd} {W 19.2 L 9 nf 2} "0.8 of Mp2, keeps the follower sink saturated at fast"
+pfet Mfolc pfet_01v8_lvt {D ifol G pcas S f1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
+
+# cascode gates, a fixed drop from each rail
+column Mpbn pcas a vss $series $width $length "one M1 column, a quarter of iref"
+pfet Mpb pfet_01v8_lvt {D pcas G pcas S vdd B vdd} {W 1 L 6 nf 1} "sets the PMOS mirror VSD"
+pfet Mnbp pfet_01v8_lvt {D ncas G b S vdd B vdd} {W 4 L 9 nf 1} "a sixth of Mp2"
+nfet Mnb nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 0.42 L 12 nf 1} "sets the M1 and M2 VDS"
 
 # start-up
-pfet Msense pfet_01v8_lvt {D sn G pg S vdd B vdd} {W 4 L 4 nf 1} "a third of Mp1, outpulls Mpull"
+pfet Msense pfet_01v8_lvt {D sn G b S vdd B vdd} {W 8 L 9 nf 1} "a third of Mp2, outpulls Mpull"
 nfet Mpull nfet_01v8 {D sn G vcm S vss B vss} {W 0.42 L 10 nf 1} "weak, below 1 uA"
-pfet Mkick pfet_01v8 {D ng G sn S vdd B vdd} {W 1 L 1 nf 1} "off once sn is high"
+pfet Mkick pfet_01v8 {D a G sn S vdd B vdd} {W 1 L 1 nf 1} "off once sn is high"
+pfet Mkickn pfet_01v8 {D ncas G sn S vdd B vdd} {W 1 L 1 nf 1} "lifts the cascode gate from zero"
 
 # common mode
 rhp Rtop {P vdd M vcm B vss} {W 0.35 L 200} "200 kOhm"
