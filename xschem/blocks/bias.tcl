@@ -6,6 +6,11 @@ pin vcm out
 pin vdd inout
 pin vss inout
 
+# Rset and the temperature share, tuned together
+set rset_length 60
+set segments 5
+set segment_length 98
+
 # beta multiplier
 # M1 and M2 are columns of short devices in series, so that they keep the
 # temperature behaviour of the stages' L 0.5 devices with the area that matching needs.
@@ -36,7 +41,25 @@ pfet Mp1c pfet_01v8_lvt {D a G pcas S p1 B vdd} {W 8 L 1 nf 2} "holds Mp1 at the
 pfet Mp2c pfet_01v8_lvt {D b G pcas S p2 B vdd} {W 8 L 1 nf 2} "as Mp1c"
 
 # sets the current, gm1 = 1/R
-rhp Rset {P rs M vss B vss} {W 1.41 L 43.8} "retune L for f0"
+rhp Rset {P rs M vss B vss} [list W 1.41 L $rset_length] "retune L for f0"
+
+# temperature share, VGS/R
+# Mw draws VGS(Mv)/Rctat out of the Mp2 diode, so every copy of Mp2 carries the
+# constant-gm current plus a share that falls with temperature.
+pfet Mvp pfet_01v8_lvt {D v G b S vdd B vdd} {W 6 L 9 nf 1} "a quarter of Mp2, feeds Mv"
+nfet Mv nfet_01v8_lvt {D v G w S vss B vss} {W 4 L 2 nf 1} "its VGS sets the share"
+nfet Mw nfet_01v8_lvt {D b G v S w B vss} {W 4 L 1 nf 1} "follower onto Rctat"
+set segments 5
+set segment_length 98
+set rset_length 60
+set nodes [list w]
+for {set unit 1} {$unit < $segments} {incr unit} {
+    lappend nodes rc$unit
+}
+lappend nodes vss
+for {set unit 0} {$unit < $segments} {incr unit} {
+    rhp Rctat_$unit [list P [lindex $nodes $unit] M [lindex $nodes $unit+1] B vss] [list W 0.35 L $segment_length] "one of $segments in series, sets the share"
+}
 
 # outputs, cascoded like Mp2
 pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp2, 5.9 uA to the DAC"
