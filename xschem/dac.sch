@@ -17,9 +17,10 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=code5}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode0
-W=20.0
+W=0.5
 L=4
-nf=40
+nf=1
+mult=40
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode0 lab=diode0}
@@ -28,9 +29,10 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode0 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode0 lab=vss}
 T {40 units} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mmain0
-W=20.0
+W=0.5
 L=4
-nf=40
+nf=1
+mult=40
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l1_Mmain0 lab=out0}
@@ -42,6 +44,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mextra0
 W=0.5
 L=4
 nf=1
+mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l1_Mextra0 lab=xout0}
@@ -50,9 +53,10 @@ C {lab_pin.sym} 980 30 0 0 {name=l3_Mextra0 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mextra0 lab=vss}
 T {1 more units, 1.02500 when on} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=Mcasd0
-W=40
+W=1
 L=2
-nf=40
+nf=1
+mult=40
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l1_Mcasd0 lab=iin}
@@ -61,9 +65,10 @@ C {lab_pin.sym} 1460 30 0 0 {name=l3_Mcasd0 lab=diode0}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_Mcasd0 lab=vss}
 T {one cascode unit a mirror unit} 1380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=Mcaso0
-W=40
+W=1
 L=2
-nf=40
+nf=1
+mult=40
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l1_Mcaso0 lab=p1}
@@ -75,6 +80,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=Mcasx0
 W=1
 L=2
 nf=1
+mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1_Mcasx0 lab=p1}
@@ -126,33 +132,36 @@ C {lab_pin.sym} 1900 260 0 1 {name=l2_Minv0_n lab=code0}
 C {lab_pin.sym} 1940 290 0 0 {name=l3_Minv0_n lab=vss}
 C {lab_pin.sym} 1940 260 0 0 {name=l4_Minv0_n lab=vss}
 T {minimum inverter} 1860 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=Mdiode1
-W=59
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdiode1
+W=1
 L=4
-nf=59
-model=pfet_01v8_lvt
+nf=1
+mult=59
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l1_Mdiode1 lab=diode1}
 C {lab_pin.sym} -20 520 0 1 {name=l2_Mdiode1 lab=p1}
 C {lab_pin.sym} 20 490 0 0 {name=l3_Mdiode1 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l4_Mdiode1 lab=vdd}
 T {59 units} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 520 0 0 {name=Mmain1
-W=59
+C {sky130_fd_pr/pfet_01v8.sym} 480 520 0 0 {name=Mmain1
+W=1
 L=4
-nf=59
-model=pfet_01v8_lvt
+nf=1
+mult=59
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 550 0 0 {name=l1_Mmain1 lab=out1}
 C {lab_pin.sym} 460 520 0 1 {name=l2_Mmain1 lab=p1}
 C {lab_pin.sym} 500 490 0 0 {name=l3_Mmain1 lab=vdd}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Mmain1 lab=vdd}
 T {59 units, 1:1 with the diode} 420 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 520 0 0 {name=Mextra1
-W=3
+C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=Mextra1
+W=1
 L=4
-nf=3
-model=pfet_01v8_lvt
+nf=1
+mult=3
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l1_Mextra1 lab=xout1}
 C {lab_pin.sym} 940 520 0 1 {name=l2_Mextra1 lab=extra1}
@@ -160,9 +169,10 @@ C {lab_pin.sym} 980 490 0 0 {name=l3_Mextra1 lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l4_Mextra1 lab=vdd}
 T {3 more units, 1.05085 when on} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 520 0 0 {name=Mcasd1
-W=118
+W=2
 L=2
-nf=59
+nf=1
+mult=59
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 550 0 0 {name=l1_Mcasd1 lab=p1}
@@ -171,9 +181,10 @@ C {lab_pin.sym} 1460 490 0 0 {name=l3_Mcasd1 lab=diode1}
 C {lab_pin.sym} 1460 520 0 0 {name=l4_Mcasd1 lab=vdd}
 T {one cascode unit a mirror unit} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 520 0 0 {name=Mcaso1
-W=118
+W=2
 L=2
-nf=59
+nf=1
+mult=59
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 550 0 0 {name=l1_Mcaso1 lab=n2}
@@ -182,9 +193,10 @@ C {lab_pin.sym} 1940 490 0 0 {name=l3_Mcaso1 lab=out1}
 C {lab_pin.sym} 1940 520 0 0 {name=l4_Mcaso1 lab=vdd}
 T {as Mcasd1} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=Mcasx1
-W=6
+W=2
 L=2
-nf=3
+nf=1
+mult=3
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l1_Mcasx1 lab=n2}
@@ -192,16 +204,16 @@ C {lab_pin.sym} -20 780 0 1 {name=l2_Mcasx1 lab=pcas}
 C {lab_pin.sym} 20 750 0 0 {name=l3_Mcasx1 lab=xout1}
 C {lab_pin.sym} 20 780 0 0 {name=l4_Mcasx1 lab=vdd}
 T {own cascode, so Mmain1 keeps its VDS when the bit is on} -60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 780 0 0 {name=Mon1
+C {sky130_fd_pr/nfet_01v8.sym} 480 780 0 0 {name=Mon1
 W=0.42
 L=0.15
 nf=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 500 810 0 0 {name=l1_Mon1 lab=extra1}
-C {lab_pin.sym} 460 780 0 1 {name=l2_Mon1 lab=code1_b}
-C {lab_pin.sym} 500 750 0 0 {name=l3_Mon1 lab=p1}
-C {lab_pin.sym} 500 780 0 0 {name=l4_Mon1 lab=vdd}
+C {lab_pin.sym} 500 750 0 0 {name=l1_Mon1 lab=extra1}
+C {lab_pin.sym} 460 780 0 1 {name=l2_Mon1 lab=code1}
+C {lab_pin.sym} 500 810 0 0 {name=l3_Mon1 lab=p1}
+C {lab_pin.sym} 500 780 0 0 {name=l4_Mon1 lab=vss}
 T {gate switch, no DC} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 780 0 0 {name=Moff1
 W=0.42
@@ -237,9 +249,10 @@ C {lab_pin.sym} 1940 810 0 0 {name=l3_Minv1_n lab=vss}
 C {lab_pin.sym} 1940 780 0 0 {name=l4_Minv1_n lab=vss}
 T {minimum inverter} 1860 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=Mdiode2
-W=24.0
+W=0.5
 L=4
-nf=48
+nf=1
+mult=48
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l1_Mdiode2 lab=diode2}
@@ -248,9 +261,10 @@ C {lab_pin.sym} 20 1070 0 0 {name=l3_Mdiode2 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l4_Mdiode2 lab=vss}
 T {48 units} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1040 0 0 {name=Mmain2
-W=24.0
+W=0.5
 L=4
-nf=48
+nf=1
+mult=48
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 1010 0 0 {name=l1_Mmain2 lab=out2}
@@ -259,9 +273,10 @@ C {lab_pin.sym} 500 1070 0 0 {name=l3_Mmain2 lab=vss}
 C {lab_pin.sym} 500 1040 0 0 {name=l4_Mmain2 lab=vss}
 T {48 units, 1:1 with the diode} 420 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=Mextra2
-W=2.5
+W=0.5
 L=4
-nf=5
+nf=1
+mult=5
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 0 {name=l1_Mextra2 lab=xout2}
@@ -270,9 +285,10 @@ C {lab_pin.sym} 980 1070 0 0 {name=l3_Mextra2 lab=vss}
 C {lab_pin.sym} 980 1040 0 0 {name=l4_Mextra2 lab=vss}
 T {5 more units, 1.10417 when on} 900 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mcasd2
-W=48
+W=1
 L=2
-nf=48
+nf=1
+mult=48
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 1010 0 0 {name=l1_Mcasd2 lab=n2}
@@ -281,9 +297,10 @@ C {lab_pin.sym} 1460 1070 0 0 {name=l3_Mcasd2 lab=diode2}
 C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mcasd2 lab=vss}
 T {one cascode unit a mirror unit} 1380 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mcaso2
-W=48
+W=1
 L=2
-nf=48
+nf=1
+mult=48
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 0 {name=l1_Mcaso2 lab=p3}
@@ -292,9 +309,10 @@ C {lab_pin.sym} 1940 1070 0 0 {name=l3_Mcaso2 lab=out2}
 C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mcaso2 lab=vss}
 T {as Mcasd2} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mcasx2
-W=5
+W=1
 L=2
-nf=5
+nf=1
+mult=5
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l1_Mcasx2 lab=p3}
@@ -346,33 +364,36 @@ C {lab_pin.sym} 1900 1300 0 1 {name=l2_Minv2_n lab=code2}
 C {lab_pin.sym} 1940 1330 0 0 {name=l3_Minv2_n lab=vss}
 C {lab_pin.sym} 1940 1300 0 0 {name=l4_Minv2_n lab=vss}
 T {minimum inverter} 1860 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=Mdiode3
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=Mdiode3
+W=1
 L=4
-nf=32
-model=pfet_01v8_lvt
+nf=1
+mult=32
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l1_Mdiode3 lab=diode3}
 C {lab_pin.sym} -20 1560 0 1 {name=l2_Mdiode3 lab=p3}
 C {lab_pin.sym} 20 1530 0 0 {name=l3_Mdiode3 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l4_Mdiode3 lab=vdd}
 T {32 units} -60 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1560 0 0 {name=Mmain3
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 480 1560 0 0 {name=Mmain3
+W=1
 L=4
-nf=32
-model=pfet_01v8_lvt
+nf=1
+mult=32
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 1590 0 0 {name=l1_Mmain3 lab=out3}
 C {lab_pin.sym} 460 1560 0 1 {name=l2_Mmain3 lab=p3}
 C {lab_pin.sym} 500 1530 0 0 {name=l3_Mmain3 lab=vdd}
 C {lab_pin.sym} 500 1560 0 0 {name=l4_Mmain3 lab=vdd}
 T {32 units, 1:1 with the diode} 420 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1560 0 0 {name=Mextra3
-W=7
+C {sky130_fd_pr/pfet_01v8.sym} 960 1560 0 0 {name=Mextra3
+W=1
 L=4
-nf=7
-model=pfet_01v8_lvt
+nf=1
+mult=7
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 1590 0 0 {name=l1_Mextra3 lab=xout3}
 C {lab_pin.sym} 940 1560 0 1 {name=l2_Mextra3 lab=extra3}
@@ -380,9 +401,10 @@ C {lab_pin.sym} 980 1530 0 0 {name=l3_Mextra3 lab=vdd}
 C {lab_pin.sym} 980 1560 0 0 {name=l4_Mextra3 lab=vdd}
 T {7 more units, 1.21875 when on} 900 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=Mcasd3
-W=64
+W=2
 L=2
-nf=32
+nf=1
+mult=32
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 1590 0 0 {name=l1_Mcasd3 lab=p3}
@@ -391,9 +413,10 @@ C {lab_pin.sym} 1460 1530 0 0 {name=l3_Mcasd3 lab=diode3}
 C {lab_pin.sym} 1460 1560 0 0 {name=l4_Mcasd3 lab=vdd}
 T {one cascode unit a mirror unit} 1380 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1560 0 0 {name=Mcaso3
-W=64
+W=2
 L=2
-nf=32
+nf=1
+mult=32
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 1590 0 0 {name=l1_Mcaso3 lab=n4}
@@ -402,9 +425,10 @@ C {lab_pin.sym} 1940 1530 0 0 {name=l3_Mcaso3 lab=out3}
 C {lab_pin.sym} 1940 1560 0 0 {name=l4_Mcaso3 lab=vdd}
 T {as Mcasd3} 1860 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=Mcasx3
-W=14
+W=2
 L=2
-nf=7
+nf=1
+mult=7
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l1_Mcasx3 lab=n4}
@@ -412,16 +436,16 @@ C {lab_pin.sym} -20 1820 0 1 {name=l2_Mcasx3 lab=pcas}
 C {lab_pin.sym} 20 1790 0 0 {name=l3_Mcasx3 lab=xout3}
 C {lab_pin.sym} 20 1820 0 0 {name=l4_Mcasx3 lab=vdd}
 T {own cascode, so Mmain3 keeps its VDS when the bit is on} -60 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1820 0 0 {name=Mon3
+C {sky130_fd_pr/nfet_01v8.sym} 480 1820 0 0 {name=Mon3
 W=0.42
 L=0.15
 nf=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 500 1850 0 0 {name=l1_Mon3 lab=extra3}
-C {lab_pin.sym} 460 1820 0 1 {name=l2_Mon3 lab=code3_b}
-C {lab_pin.sym} 500 1790 0 0 {name=l3_Mon3 lab=p3}
-C {lab_pin.sym} 500 1820 0 0 {name=l4_Mon3 lab=vdd}
+C {lab_pin.sym} 500 1790 0 0 {name=l1_Mon3 lab=extra3}
+C {lab_pin.sym} 460 1820 0 1 {name=l2_Mon3 lab=code3}
+C {lab_pin.sym} 500 1850 0 0 {name=l3_Mon3 lab=p3}
+C {lab_pin.sym} 500 1820 0 0 {name=l4_Mon3 lab=vss}
 T {gate switch, no DC} 420 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1820 0 0 {name=Moff3
 W=0.42
@@ -457,9 +481,10 @@ C {lab_pin.sym} 1940 1850 0 0 {name=l3_Minv3_n lab=vss}
 C {lab_pin.sym} 1940 1820 0 0 {name=l4_Minv3_n lab=vss}
 T {minimum inverter} 1860 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2080 0 0 {name=Mdiode4
-W=16.5
+W=0.5
 L=4
-nf=33
+nf=1
+mult=33
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l1_Mdiode4 lab=diode4}
@@ -468,9 +493,10 @@ C {lab_pin.sym} 20 2110 0 0 {name=l3_Mdiode4 lab=vss}
 C {lab_pin.sym} 20 2080 0 0 {name=l4_Mdiode4 lab=vss}
 T {33 units} -60 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2080 0 0 {name=Mmain4
-W=16.5
+W=0.5
 L=4
-nf=33
+nf=1
+mult=33
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 2050 0 0 {name=l1_Mmain4 lab=out4}
@@ -479,9 +505,10 @@ C {lab_pin.sym} 500 2110 0 0 {name=l3_Mmain4 lab=vss}
 C {lab_pin.sym} 500 2080 0 0 {name=l4_Mmain4 lab=vss}
 T {33 units, 1:1 with the diode} 420 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2080 0 0 {name=Mextra4
-W=8.0
+W=0.5
 L=4
-nf=16
+nf=1
+mult=16
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 2050 0 0 {name=l1_Mextra4 lab=xout4}
@@ -490,9 +517,10 @@ C {lab_pin.sym} 980 2110 0 0 {name=l3_Mextra4 lab=vss}
 C {lab_pin.sym} 980 2080 0 0 {name=l4_Mextra4 lab=vss}
 T {16 more units, 1.48485 when on} 900 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2080 0 0 {name=Mcasd4
-W=33
+W=1
 L=2
-nf=33
+nf=1
+mult=33
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 2050 0 0 {name=l1_Mcasd4 lab=n4}
@@ -501,9 +529,10 @@ C {lab_pin.sym} 1460 2110 0 0 {name=l3_Mcasd4 lab=diode4}
 C {lab_pin.sym} 1460 2080 0 0 {name=l4_Mcasd4 lab=vss}
 T {one cascode unit a mirror unit} 1380 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2080 0 0 {name=Mcaso4
-W=33
+W=1
 L=2
-nf=33
+nf=1
+mult=33
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 2050 0 0 {name=l1_Mcaso4 lab=p5}
@@ -512,9 +541,10 @@ C {lab_pin.sym} 1940 2110 0 0 {name=l3_Mcaso4 lab=out4}
 C {lab_pin.sym} 1940 2080 0 0 {name=l4_Mcaso4 lab=vss}
 T {as Mcasd4} 1860 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=Mcasx4
-W=16
+W=1
 L=2
-nf=16
+nf=1
+mult=16
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 0 {name=l1_Mcasx4 lab=p5}
@@ -566,43 +596,47 @@ C {lab_pin.sym} 1900 2340 0 1 {name=l2_Minv4_n lab=code4}
 C {lab_pin.sym} 1940 2370 0 0 {name=l3_Minv4_n lab=vss}
 C {lab_pin.sym} 1940 2340 0 0 {name=l4_Minv4_n lab=vss}
 T {minimum inverter} 1860 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2600 0 0 {name=Mdiode5
-W=65
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mdiode5
+W=1
 L=4
-nf=65
-model=pfet_01v8_lvt
+nf=1
+mult=49
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 0 {name=l1_Mdiode5 lab=diode5}
 C {lab_pin.sym} -20 2600 0 1 {name=l2_Mdiode5 lab=p5}
 C {lab_pin.sym} 20 2570 0 0 {name=l3_Mdiode5 lab=vdd}
 C {lab_pin.sym} 20 2600 0 0 {name=l4_Mdiode5 lab=vdd}
-T {65 units} -60 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2600 0 0 {name=Mmain5
-W=65
+T {49 units} -60 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2600 0 0 {name=Mmain5
+W=1
 L=4
-nf=65
-model=pfet_01v8_lvt
+nf=1
+mult=49
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 2630 0 0 {name=l1_Mmain5 lab=out5}
 C {lab_pin.sym} 460 2600 0 1 {name=l2_Mmain5 lab=p5}
 C {lab_pin.sym} 500 2570 0 0 {name=l3_Mmain5 lab=vdd}
 C {lab_pin.sym} 500 2600 0 0 {name=l4_Mmain5 lab=vdd}
-T {65 units, 1:1 with the diode} 420 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2600 0 0 {name=Mextra5
-W=78
+T {49 units, 1:1 with the diode} 420 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2600 0 0 {name=Mextra5
+W=1
 L=4
-nf=78
-model=pfet_01v8_lvt
+nf=1
+mult=59
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 2630 0 0 {name=l1_Mextra5 lab=xout5}
 C {lab_pin.sym} 940 2600 0 1 {name=l2_Mextra5 lab=extra5}
 C {lab_pin.sym} 980 2570 0 0 {name=l3_Mextra5 lab=vdd}
 C {lab_pin.sym} 980 2600 0 0 {name=l4_Mextra5 lab=vdd}
-T {78 more units, 2.20000 when on} 900 2660 0 0 0.2 0.2 {}
+T {59 more units, 2.20408 when on} 900 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2600 0 0 {name=Mcasd5
-W=130
+W=2
 L=2
-nf=65
+nf=1
+mult=49
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 2630 0 0 {name=l1_Mcasd5 lab=p5}
@@ -611,9 +645,10 @@ C {lab_pin.sym} 1460 2570 0 0 {name=l3_Mcasd5 lab=diode5}
 C {lab_pin.sym} 1460 2600 0 0 {name=l4_Mcasd5 lab=vdd}
 T {one cascode unit a mirror unit} 1380 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 2600 0 0 {name=Mcaso5
-W=130
+W=2
 L=2
-nf=65
+nf=1
+mult=49
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 2630 0 0 {name=l1_Mcaso5 lab=iout}
@@ -622,9 +657,10 @@ C {lab_pin.sym} 1940 2570 0 0 {name=l3_Mcaso5 lab=out5}
 C {lab_pin.sym} 1940 2600 0 0 {name=l4_Mcaso5 lab=vdd}
 T {as Mcasd5} 1860 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2860 0 0 {name=Mcasx5
-W=156
+W=2
 L=2
-nf=78
+nf=1
+mult=59
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 0 {name=l1_Mcasx5 lab=iout}
@@ -632,16 +668,16 @@ C {lab_pin.sym} -20 2860 0 1 {name=l2_Mcasx5 lab=pcas}
 C {lab_pin.sym} 20 2830 0 0 {name=l3_Mcasx5 lab=xout5}
 C {lab_pin.sym} 20 2860 0 0 {name=l4_Mcasx5 lab=vdd}
 T {own cascode, so Mmain5 keeps its VDS when the bit is on} -60 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2860 0 0 {name=Mon5
+C {sky130_fd_pr/nfet_01v8.sym} 480 2860 0 0 {name=Mon5
 W=0.42
 L=0.15
 nf=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 500 2890 0 0 {name=l1_Mon5 lab=extra5}
-C {lab_pin.sym} 460 2860 0 1 {name=l2_Mon5 lab=code5_b}
-C {lab_pin.sym} 500 2830 0 0 {name=l3_Mon5 lab=p5}
-C {lab_pin.sym} 500 2860 0 0 {name=l4_Mon5 lab=vdd}
+C {lab_pin.sym} 500 2830 0 0 {name=l1_Mon5 lab=extra5}
+C {lab_pin.sym} 460 2860 0 1 {name=l2_Mon5 lab=code5}
+C {lab_pin.sym} 500 2890 0 0 {name=l3_Mon5 lab=p5}
+C {lab_pin.sym} 500 2860 0 0 {name=l4_Mon5 lab=vss}
 T {gate switch, no DC} 420 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2860 0 0 {name=Moff5
 W=0.42
@@ -677,9 +713,10 @@ C {lab_pin.sym} 1940 2890 0 0 {name=l3_Minv5_n lab=vss}
 C {lab_pin.sym} 1940 2860 0 0 {name=l4_Minv5_n lab=vss}
 T {minimum inverter} 1860 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3120 0 0 {name=Mtap
-W=2.0
+W=0.5
 L=4
-nf=4
+nf=1
+mult=4
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l1_Mtap lab=pcas}
@@ -687,31 +724,31 @@ C {lab_pin.sym} -20 3120 0 1 {name=l2_Mtap lab=iin}
 C {lab_pin.sym} 20 3150 0 0 {name=l3_Mtap lab=vss}
 C {lab_pin.sym} 20 3120 0 0 {name=l4_Mtap lab=vss}
 T {a tenth of Mdiode0} -60 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3120 0 0 {name=Mpcas
-W=0.42
-L=8
+C {sky130_fd_pr/pfet_01v8.sym} 480 3120 0 0 {name=Mpcas
+W=1
+L=4
 nf=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 3150 0 0 {name=l1_Mpcas lab=pcas}
 C {lab_pin.sym} 460 3120 0 1 {name=l2_Mpcas lab=pcas}
 C {lab_pin.sym} 500 3090 0 0 {name=l3_Mpcas lab=vdd}
 C {lab_pin.sym} 500 3120 0 0 {name=l4_Mpcas lab=vdd}
-T {cascode gate, a fixed drop from vdd} 420 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 3120 0 0 {name=Mcopy
-W=0.84
-L=8
+T {cascode gate, a PMOS unit at ten times the density} 420 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 3120 0 0 {name=Mcopy
+W=1
+L=4
 nf=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 3150 0 0 {name=l1_Mcopy lab=ncas}
 C {lab_pin.sym} 940 3120 0 1 {name=l2_Mcopy lab=pcas}
 C {lab_pin.sym} 980 3090 0 0 {name=l3_Mcopy lab=vdd}
 C {lab_pin.sym} 980 3120 0 0 {name=l4_Mcopy lab=vdd}
-T {twice Mpcas} 900 3180 0 0 0.2 0.2 {}
+T {copy of Mpcas} 900 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 3120 0 0 {name=Mncas
-W=0.5
-L=4
+W=0.42
+L=8
 nf=1
 model=nfet_01v8
 spiceprefix=X}

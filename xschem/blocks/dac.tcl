@@ -28,48 +28,49 @@ proc bit {index type gate next units extra} {
         set cascode ncas
         lassign $::unit_n width length
         lassign $::cascode_unit_n cascode_width cascode_length
-        set on_gate code$index
         set off_gate code${index}_b
+        set model nfet_01v8_lvt
     } else {
         set device pfet
         set rail vdd
         set cascode pcas
         lassign $::unit_p width length
         lassign $::cascode_unit_p cascode_width cascode_length
-        set on_gate code${index}_b
         set off_gate code$index
+        set model pfet_01v8
     }
-    set model ${device}_01v8_lvt
+    set cascode_model ${device}_01v8_lvt
     set out out$index
     set switched extra$index
     set ratio [format %.5f [expr {double($units + $extra) / $units}]]
-    set main_size [list W [expr {$units * $width}] L $length nf $units]
-    set main_cascode [list W [expr {$units * $cascode_width}] L $cascode_length nf $units]
+    set main_size [list W $width L $length nf 1 mult $units]
+    set main_cascode [list W $cascode_width L $cascode_length nf 1 mult $units]
 
     $device Mdiode$index $model [list D diode$index G $gate S $rail B $rail] $main_size "$units units"
     $device Mmain$index $model [list D $out G $gate S $rail B $rail] $main_size "$units units, 1:1 with the diode"
-    $device Mextra$index $model [list D xout$index G $switched S $rail B $rail] [list W [expr {$extra * $width}] L $length nf $extra] "$extra more units, $ratio when on"
-    $device Mcasd$index $model [list D $gate G $cascode S diode$index B $rail] $main_cascode "one cascode unit a mirror unit"
-    $device Mcaso$index $model [list D $next G $cascode S $out B $rail] $main_cascode "as Mcasd$index"
-    $device Mcasx$index $model [list D $next G $cascode S xout$index B $rail] [list W [expr {$extra * $cascode_width}] L $cascode_length nf $extra] "own cascode, so Mmain$index keeps its VDS when the bit is on"
-    $device Mon$index ${device}_01v8 [list D $switched G $on_gate S $gate B $rail] {W 0.42 L 0.15 nf 1} "gate switch, no DC"
+    $device Mextra$index $model [list D xout$index G $switched S $rail B $rail] [list W $width L $length nf 1 mult $extra] "$extra more units, $ratio when on"
+    $device Mcasd$index $cascode_model [list D $gate G $cascode S diode$index B $rail] $main_cascode "one cascode unit a mirror unit"
+    $device Mcaso$index $cascode_model [list D $next G $cascode S $out B $rail] $main_cascode "as Mcasd$index"
+    $device Mcasx$index $cascode_model [list D $next G $cascode S xout$index B $rail] [list W $cascode_width L $cascode_length nf 1 mult $extra] "own cascode, so Mmain$index keeps its VDS when the bit is on"
+    # NMOS gate switch in both polarities, since a PMOS one would not pass the PMOS
+    # mirror gate (near 0.5 V at slow and 1.71 V).
+    nfet Mon$index nfet_01v8 [list D $switched G code$index S $gate B vss] {W 0.42 L 0.15 nf 1} "gate switch, no DC"
     $device Moff$index ${device}_01v8 [list D $switched G $off_gate S $rail B $rail] {W 0.42 L 0.15 nf 1} "holds Mextra$index off"
     pfet Minv${index}_p pfet_01v8 [list D code${index}_b G code$index S vdd B vdd] {W 0.84 L 0.15 nf 1} "minimum inverter"
     nfet Minv${index}_n nfet_01v8 [list D code${index}_b G code$index S vss B vss] {W 0.42 L 0.15 nf 1} "minimum inverter"
 }
 
 # bits, whole-unit ratios for 1.025, 1.0506, 1.1038, 1.2184, 1.4845 and 2.2038
-# Bit 5 is set 0.2% under 2.2038 to take up what bits 0 to 4 lose together.
 bit 0 n iin p1 40 1
 bit 1 p p1 n2 59 3
 bit 2 n n2 p3 48 5
 bit 3 p p3 n4 32 7
 bit 4 n n4 p5 33 16
-bit 5 p p5 iout 65 78
+bit 5 p p5 iout 49 59
 
 # cascode bias, fed from the input so that it cannot lock at zero
 lassign $unit_n width length
-nfet Mtap nfet_01v8_lvt [list D pcas G iin S vss B vss] [list W [expr {4 * $width}] L $length nf 4] "a tenth of Mdiode0"
-pfet Mpcas pfet_01v8_lvt {D pcas G pcas S vdd B vdd} {W 0.42 L 8 nf 1} "cascode gate, a fixed drop from vdd"
-pfet Mcopy pfet_01v8_lvt {D ncas G pcas S vdd B vdd} {W 0.84 L 8 nf 1} "twice Mpcas"
-nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 0.5 L 4 nf 1} "standard VT, a fixed rise from vss"
+nfet Mtap nfet_01v8_lvt [list D pcas G iin S vss B vss] [list W $width L $length nf 1 mult 4] "a tenth of Mdiode0"
+pfet Mpcas pfet_01v8 {D pcas G pcas S vdd B vdd} {W 1 L 4 nf 1} "cascode gate, a PMOS unit at ten times the density"
+pfet Mcopy pfet_01v8 {D ncas G pcas S vdd B vdd} {W 1 L 4 nf 1} "copy of Mpcas"
+nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 0.42 L 8 nf 1} "standard VT, a fixed rise from vss"
