@@ -7,9 +7,9 @@ pin vdd inout
 pin vss inout
 
 # Rset and the temperature share, tuned together
-set rset_length 60
+set rset_length 59
 set segments 5
-set segment_length 98
+set segment_length 118
 
 # beta multiplier
 # M1 and M2 are columns of short devices in series, so that they keep the
@@ -50,8 +50,8 @@ pfet Mvp pfet_01v8_lvt {D v G b S vdd B vdd} {W 6 L 9 nf 1} "a quarter of Mp2, f
 nfet Mv nfet_01v8_lvt {D v G w S vss B vss} {W 4 L 2 nf 1} "its VGS sets the share"
 nfet Mw nfet_01v8_lvt {D b G v S w B vss} {W 4 L 1 nf 1} "follower onto Rctat"
 set segments 5
-set segment_length 98
-set rset_length 60
+set segment_length 118
+set rset_length 59
 set nodes [list w]
 for {set unit 1} {$unit < $segments} {incr unit} {
     lappend nodes rc$unit
