@@ -734,7 +734,7 @@ C {lab_pin.sym} 500 3150 0 0 {name=l1_Mpcas lab=pcas}
 C {lab_pin.sym} 460 3120 0 1 {name=l2_Mpcas lab=pcas}
 C {lab_pin.sym} 500 3090 0 0 {name=l3_Mpcas lab=vdd}
 C {lab_pin.sym} 500 3120 0 0 {name=l4_Mpcas lab=vdd}
-T {cascode gate, a PMOS unit at ten times the density} 420 3180 0 0 0.2 0.2 {}
+T {one PMOS unit, sets the mirrors' VSD} 420 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 3120 0 0 {name=Mcopy
 W=1
 L=4

@@ -12,8 +12,8 @@ set segments 5
 set segment_length 118
 
 # beta multiplier
-# M1 and M2 are columns of short devices in series, so that they keep the
-# temperature behaviour of the stages' L 0.5 devices with the area that matching needs.
+# M1 and M2 are columns of L 0.5 devices in series, which keep the short device's
+# threshold and temperature behaviour with the area that a 2% iref needs.
 proc column {name drain gate source count width length comment} {
     set nodes [list $drain]
     for {set index 1} {$index < $count} {incr index} {
@@ -49,9 +49,6 @@ rhp Rset {P rs M vss B vss} [list W 1.41 L $rset_length] "retune L for f0"
 pfet Mvp pfet_01v8_lvt {D v G b S vdd B vdd} {W 6 L 9 nf 1} "a quarter of Mp2, feeds Mv"
 nfet Mv nfet_01v8_lvt {D v G w S vss B vss} {W 4 L 2 nf 1} "its VGS sets the share"
 nfet Mw nfet_01v8_lvt {D b G v S w B vss} {W 4 L 1 nf 1} "follower onto Rctat"
-set segments 5
-set segment_length 118
-set rset_length 59
 set nodes [list w]
 for {set unit 1} {$unit < $segments} {incr unit} {
     lappend nodes rc$unit
@@ -62,7 +59,7 @@ for {set unit 0} {$unit < $segments} {incr unit} {
 }
 
 # outputs, cascoded like Mp2
-pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp2, 5.9 uA to the DAC"
+pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp2, 5.7 uA to the DAC"
 pfet MREFc pfet_01v8_lvt {D iref G pcas S r1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
 pfet Mfol pfet_01v8_lvt {D f1 G b S vdd B vdd} {W 19.2 L 9 nf 2} "0.8 of Mp2, keeps the follower sink saturated at fast"
 pfet Mfolc pfet_01v8_lvt {D ifol G pcas S f1 B vdd} {W 8 L 1 nf 2} "as Mp2c"

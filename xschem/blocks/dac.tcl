@@ -71,6 +71,6 @@ bit 5 p p5 iout 49 59
 # cascode bias, fed from the input so that it cannot lock at zero
 lassign $unit_n width length
 nfet Mtap nfet_01v8_lvt [list D pcas G iin S vss B vss] [list W $width L $length nf 1 mult 4] "a tenth of Mdiode0"
-pfet Mpcas pfet_01v8 {D pcas G pcas S vdd B vdd} {W 1 L 4 nf 1} "cascode gate, a PMOS unit at ten times the density"
+pfet Mpcas pfet_01v8 {D pcas G pcas S vdd B vdd} {W 1 L 4 nf 1} "one PMOS unit, sets the mirrors' VSD"
 pfet Mcopy pfet_01v8 {D ncas G pcas S vdd B vdd} {W 1 L 4 nf 1} "copy of Mpcas"
 nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 0.42 L 8 nf 1} "standard VT, a fixed rise from vss"
