@@ -1,7 +1,7 @@
 * follower block bench: DC level, sink margin, HD3, bandwidth and noise into the 1 pF sampler, tt corner
 
 * corner (slow: ss, .temp -40, supply=1.71; fast: ff, .temp 85, supply=1.89)
-.lib sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8 ibias=5u vin_dc=0.9
 

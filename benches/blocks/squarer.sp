@@ -1,7 +1,7 @@
 * squarer block bench: edge count, duty cycle and supply current at 13 and 30 MHz, tt corner
 
 * corner (slow: ss, .temp -40, supply=1.71; fast: ff, .temp 85, supply=1.89)
-.lib sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 
