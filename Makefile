@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl sim test unit signoff clean
+.PHONY: all schematics netlists rtl layout sim test unit signoff clean
 
 all: schematics netlists rtl
 
@@ -37,6 +37,17 @@ build/freq_counter.vvp: rtl/freq_counter.sv
 build/freq_counter_cosim.vvp: rtl/freq_counter_cosim.sv rtl/freq_counter.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the drawn core, from its block lists
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/core.gds
+
+build/core.gds: layout/core.tcl xschem/draw.tcl xschem/blocks/core.tcl xschem/blocks/ota_stage.tcl xschem/blocks/test_pair.tcl
+	mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null
+	test -s $@
 
 # the ac bench at typical
 sim: all

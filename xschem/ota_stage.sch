@@ -245,21 +245,3 @@ C {lab_pin.sym} -20 1040 0 1 {name=l2_Mncas lab=ncas}
 C {lab_pin.sym} 20 1070 0 0 {name=l3_Mncas lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l4_Mncas lab=vss}
 T {Mdown VDS 0.25 V above Vdsat} -60 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1040 0 0 {name=Cwm
-W=1.45
-L=1.45
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {lab_pin.sym} 480 1010 0 0 {name=l1_Cwm lab=sm}
-C {lab_pin.sym} 480 1070 0 0 {name=l2_Cwm lab=vss}
-T {wire load estimate} 420 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1040 0 0 {name=Cwc
-W=1.45
-L=1.45
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {lab_pin.sym} 960 1010 0 0 {name=l1_Cwc lab=sc}
-C {lab_pin.sym} 960 1070 0 0 {name=l2_Cwc lab=vss}
-T {wire load estimate} 900 1100 0 0 0.2 0.2 {}

@@ -17,26 +17,22 @@ sub xb ota_stage {inp v1 inn v2 out v2 nbias ibias pcas pcas_b ncas ncas_b vdd v
 sub xt test_pair {v2 v2 vcm vcm nbias ibias pcas pcas_b en dly en_b dly_b vdd vdd vss vss} "test pair"
 
 # integrating capacitors
-mim C1_0 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_1 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_2 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_3 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_4 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_5 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_6 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C1_7 {c0 v1 c1 vss} {W 15 L 15 MF 1} "C1 unit, 4 pF total on v1"
-mim C2_0 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
-mim C2_1 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
-mim C2_2 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
-mim C2_3 {c0 v2 c1 vss} {W 14.5 L 14.5 MF 1} "C2 unit, 2 pF total on v2"
+mim C1_0 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_1 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_2 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_3 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_4 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_5 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_6 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C1_7 {c0 v1 c1 vss} {W 14.25 L 14.25 MF 1} "C1 unit, 4 pF on v1 with the drawn core's wiring"
+mim C2_0 {c0 v2 c1 vss} {W 12.6 L 12.6 MF 1} "C2 unit, 2 pF on v2 with the drawn core's wiring"
+mim C2_1 {c0 v2 c1 vss} {W 12.6 L 12.6 MF 1} "C2 unit, 2 pF on v2 with the drawn core's wiring"
+mim C2_2 {c0 v2 c1 vss} {W 12.6 L 12.6 MF 1} "C2 unit, 2 pF on v2 with the drawn core's wiring"
+mim C2_3 {c0 v2 c1 vss} {W 12.6 L 12.6 MF 1} "C2 unit, 2 pF on v2 with the drawn core's wiring"
 mim Cvcm_0 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_1 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_2 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_3 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
-
-# wiring
-mim Cwire1 {c0 v1 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
-mim Cwire2 {c0 v2 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
 
 # input gates
 nfet Mvin_n nfet_01v8_lvt {D vi G en_b S vin B vss} {W 10 L 0.15 nf 2} "off at VGS 0 with vin at 0 V"

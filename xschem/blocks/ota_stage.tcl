@@ -37,7 +37,3 @@ pfet Mbpc pfet_01v8_lvt {D pcas G pcas S pm B vdd} {W 4 L 0.5 nf 1} "Mupc densit
 pfet Mbn pfet_01v8_lvt {D nm G pcas S vdd B vdd} {W 0.42 L 0.6 nf 1} "copy of Mbp"
 pfet Mbnc pfet_01v8_lvt {D ncas G pcas S nm B vdd} {W 4 L 0.5 nf 1} "copy of Mbpc"
 nfet Mncas nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 1 L 8 nf 1} "Mdown VDS 0.25 V above Vdsat"
-
-# wiring
-mim Cwm {c0 sm c1 vss} {W 1.45 L 1.45 MF 1} "wire load estimate"
-mim Cwc {c0 sc c1 vss} {W 1.45 L 1.45 MF 1} "wire load estimate"
