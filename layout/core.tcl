@@ -239,9 +239,12 @@ proc res_cell {w l segments side width heights} {
     set variant [string range 0$variant end-3 end]
     cellname create $name
     pushstack $name
-    # Magic extracts a snake about 1.33 w short at each bend, so the segments are drawn that much longer
+    # Magic extracts a 0.35 um snake 4.16 um short, less 0.13 um for each bend (snakes of 2, 4
+    # and 8 segments), so the segments are drawn that much longer
+    if {$segments > 1 && $w != 0.35} {error "no length correction for a $w um snake"}
+    set extra [expr {$segments > 1 ? 4.16 - 0.13 * ($segments - 1) : 0}]
     set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_${variant}_defaults] \
-        [list w $w l [g [expr {($l + ($segments - 1) * 1.3265 * $w) / $segments}]] nx $segments snake [expr {$segments > 1}] guard 1]]
+        [list w $w l [g [expr {($l + $extra) / $segments}]] nx $segments snake [expr {$segments > 1}] guard 1]]
     sky130::sky130_fd_pr__res_high_po_${variant}_draw $parameters
     set shapes [cell_shapes $name]
     set ends [lsort -real -index 0 [dict get $shapes xpolycontact]]
@@ -338,7 +341,7 @@ proc add_device {row name} {
         set length [attr $name L]
         set segments [expr {$length > 20 ? int(ceil($length / 25.0)) * 1 : 1}]
         if {$segments > 1 && $segments % 2} {incr segments}
-        lappend ::row_pieces($row) [list $name res [list [attr $name W] $length $segments] [nets $name]]
+        lappend ::row_pieces($row) [list $name res [list [attr $name W] $length $segments] [nets $name] $::group]
         return
     }
     set w [attr $name W]
@@ -346,10 +349,10 @@ proc add_device {row name} {
     set nf [attr $name nf]
     if {$l < 0.26 && $nf > 1} {
         for {set i 0} {$i < $nf} {incr i} {
-            lappend ::row_pieces($row) [list $name.$i mos [list $model [g [expr {$w / $nf}]] $l 1] [nets $name]]
+            lappend ::row_pieces($row) [list $name.$i mos [list $model [g [expr {double($w) / $nf}]] $l 1] [nets $name] $::group]
         }
     } else {
-        lappend ::row_pieces($row) [list $name mos [list $model [g [expr {$w / $nf}]] $l $nf] [nets $name]]
+        lappend ::row_pieces($row) [list $name mos [list $model [g [expr {double($w) / $nf}]] $l $nf] [nets $name] $::group]
     }
 }
 
@@ -359,27 +362,29 @@ proc add_quad {row a b} {
     set model [lindex $::device($a) 1]
     set l [attr $a L]
     set nf [attr $a nf]
-    set finger [g [expr {[attr $a W] / $nf}]]
+    set finger [g [expr {double([attr $a W]) / $nf}]]
     set first [expr {($nf + 1) / 2}]
     set second [expr {$nf - $first}]
     set dummy [list $model $finger $l 1]
     set tie [expr {$row eq "p" ? "vdd" : "vss"}]
     set tied [dict create D $tie G $tie S $tie B $tie]
-    lappend ::row_pieces($row) [list $a.dummy_left mos $dummy $tied]
+    lappend ::row_pieces($row) [list $a.dummy_left mos $dummy $tied $::group]
     foreach {name count} [list $a $first $b $first $b $second $a $second] {
         if {$count == 0} continue
-        lappend ::row_pieces($row) [list $name.$count.[llength $::row_pieces($row)] mos [list $model $finger $l $count] [nets $name]]
+        lappend ::row_pieces($row) [list $name.$count.[llength $::row_pieces($row)] mos [list $model $finger $l $count] [nets $name] $::group]
     }
-    lappend ::row_pieces($row) [list $a.dummy_right mos $dummy $tied]
+    lappend ::row_pieces($row) [list $a.dummy_right mos $dummy $tied $::group]
 }
 
-# floorplan order, left to right; what is left over goes at the end of its row
-set stage_n {Mbias Mncas Mnd Mdown Mdownc Mtailx {M3 M4} {M1 M2} Mtail}
-set stage_p {Mbp Mbpc Mbn Mbnc Mloadx Mloady Mup Mupc Mcopy Mcopyc}
-set pair_n {Mon Moff Mref Rref Mtail Rtail Ma Mb Mpad}
-set pair_p {Mref_load Mpboff Msource Msourcec}
-set core_n {Minv1_n Minv2_n Minv3_n Minv4_n Minv5_n Mvin_n Mvcm_n Mdiode}
-set core_p {Rdelay Minv1_p Minv2_p Minv3_p Minv4_p Minv5_p Mvin_p Mvcm_p}
+# floorplan order, left to right; what is left over goes at the end of its group.
+# The v1 and v2 drivers sit where the groups meet, over the capacitor array.
+set stage_n {Mbias Mbiasc Mpbn Mpbnc Mncas Mnd Mndc Mtailx {M3 M4} {M1 M2} Mtail Mdown Mdownc}
+set stage_p {Mbp Mbpc Mbn Mbnc Mpd Mpdc Mloadx Mfoldx Mloady Mfoldy}
+set pair_n {Mon Moff Mpad Mref Rref Rtail Mtail Mb Ma Rsink Msink}
+set pair_p {Mpboff Mref_load Msource Msourcec}
+set core_n {Minv1_n Minv2_n Minv3_n Minv4_n Minv5_n Mvin_n Mvcm_n Mdiode Mrep}
+set core_p {Rdelay Rrep Minv1_p Minv2_p Minv3_p Minv4_p Minv5_p Mvin_p Mvcm_p}
+set groups {{"" left} {xt/ right} {xa/ right} {xb/ left}}
 
 proc add_list {row prefix names} {
     foreach entry $names {
@@ -391,22 +396,38 @@ proc add_list {row prefix names} {
     }
 }
 
-add_list p "" $core_p
-add_list n "" $core_n
-foreach stage {xa/ xb/} {
-    add_list p $stage $stage_p
-    add_list n $stage $stage_n
+# devices of a group that the order above does not name, at the end of the group
+proc add_rest {prefix} {
+    foreach record $::all_devices {
+        lassign $record name model
+        if {$name in $::placed || [string match cap_mim* $model]} continue
+        if {$prefix eq "" ? [string match */* $name] : ![string match $prefix* $name]} continue
+        set row [expr {[string match pfet* $model] ? "p" : "n"}]
+        if {$model eq "res_high_po" && [attr $name L] > 20} {set row p}
+        add_device $row $name
+    }
 }
-add_list p xt/ $pair_p
-add_list n xt/ $pair_n
+
+foreach entry $groups {
+    lassign $entry group align
+    switch $group {
+        "" {set lists [list $core_p $core_n]}
+        xt/ {set lists [list $pair_p $pair_n]}
+        xa/ {set lists [list $stage_p $stage_n]}
+        xb/ {set lists [list [lreverse $stage_p] [lreverse $stage_n]]}
+    }
+    add_list p $group [lindex $lists 0]
+    add_list n $group [lindex $lists 1]
+    add_rest $group
+}
+unset group
 set mims {}
 foreach record $all_devices {
     lassign $record name model
-    if {$name in $placed} continue
-    switch -glob $model {
-        cap_mim* {lappend mims $name}
-        pfet* {add_device p $name}
-        default {add_device n $name}
+    if {[string match cap_mim* $model]} {
+        lappend mims $name
+    } elseif {$name ni $placed} {
+        error "$name is in no row"
     }
 }
 
@@ -476,14 +497,34 @@ proc plan {} {
     set side(p) -1
     set side(n) 1
     foreach row {p n} {
-        set x 0
         foreach piece $row_pieces($row) {
             set name [lindex $piece 0]
             lassign [build_piece $piece $side($row) $width($name)] cell bbox pins well
-            lassign $bbox x1 y1 x2 y2
-            set geometry($name) [list $cell [- $x $x1] $bbox $pins $row 0 $well]
-            set x [expr {$x + $x2 - $x1 + $::piece_gap}]
+            set size($name) [expr {[lindex $bbox 2] - [lindex $bbox 0] + $::piece_gap}]
+            set key [lindex $piece 4],$row
+            set extent($key) [expr {([info exists extent($key)] ? $extent($key) : 0) + $size($name)}]
+            set built($name) [list $cell $bbox $pins $well]
         }
+    }
+    set start 0
+    foreach entry $::groups {
+        lassign $entry group align
+        set span 0
+        foreach row {p n} {
+            if {![info exists extent($group,$row)]} {set extent($group,$row) 0}
+            set span [expr {max($span, $extent($group,$row))}]
+        }
+        foreach row {p n} {
+            set x [expr {$start + ($align eq "right" ? $span - $extent($group,$row) : 0)}]
+            foreach piece $row_pieces($row) {
+                if {[lindex $piece 4] ne $group} continue
+                set name [lindex $piece 0]
+                lassign $built($name) cell bbox pins well
+                set geometry($name) [list $cell [- $x [lindex $bbox 0]] $bbox $pins $row 0 $well]
+                set x [+ $x $size($name)]
+            }
+        }
+        set start [expr {$start + $span + 2.0}]
     }
 
     # nets, ordered from the n row side up to the p row side
@@ -578,7 +619,6 @@ proc plan {} {
         }
         if {$found eq ""} {
             lappend failed $name
-            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "no column: $name $pin $net [format %.2f-%.2f $lo $hi] y $yp $yt near $near"}
         } else {
             lappend ::stubs [list $name $pin $net $ws $found $ya $yb $yp $yt $ph]
         }
@@ -646,9 +686,8 @@ set pitch 17.5
 set field_top [- $row_n_bottom 3.0]
 set band [list [- $field_top 3.0] $field_top]
 set pattern {
-    {A B A A}
-    {B A A B}
-    {A A B A}
+    {A B A A B A}
+    {A A B B A A}
 }
 set drains {}
 foreach stub $stubs {
@@ -857,4 +896,4 @@ foreach net {v1 v2} {
 select top cell
 gds write $output
 puts "wrote $output"
-if {![info exists ::env(LAYOUT_KEEP)]} {quit -noprompt}
+quit -noprompt
