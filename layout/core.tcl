@@ -6,7 +6,7 @@ set root [pwd]
 set work $root/build/layout
 file delete -force $work
 file mkdir $work
-addpath $work
+cd $work
 set output $root/build/core.gds
 
 # block lists, read with the procs of xschem/draw.tcl
@@ -89,9 +89,11 @@ proc + {a b} {expr {$a + $b}}
 proc - {a b} {expr {$a - $b}}
 
 # rectangles of a saved cell, by layer, in um
+# The cell is saved again once finished, with its timestamp cleared, since Magic refuses
+# a second save of a cell whose timestamp it has already written.
 proc cell_shapes {name} {
     pushbox
-    save $::work/$name.mag
+    save $name
     popbox
     set stream [open $::work/$name.mag]
     set layer ""
@@ -222,7 +224,8 @@ proc mos_cell {model w l nf side width heights} {
     rect m2 {*}$pin_g
     dict set pins G $pin_g
     dict set pins B $pins_b
-    save $::work/$name.mag
+    cellname timestamp $name 0
+    save $name
     popstack
     set well {}
     if {[dict exists $shapes nwell]} {set well [bounds [dict create a [dict get $shapes nwell]]]}
@@ -292,7 +295,8 @@ proc res_cell {w l segments side width heights} {
         via via1 [- $xm 0.13] [- $pym 0.13] [+ $xm 0.13] [+ $pym 0.13]
     }
     dict set pins B $pins_b
-    save $::work/$name.mag
+    cellname timestamp $name 0
+    save $name
     popstack
     lassign [dict get $pins M] - my1 - my2
     set ::cells($name) [list $name [list $left [expr {min($by1, $my1)}] $right [expr {max($by2, $my2)}]] $pins]
@@ -811,6 +815,12 @@ dict for {net extent} $reach {
     rect m4 $x1 $t1 $x2 $t2
     dict set track_span $net [list $x1 $x2]
 }
+# v1 is labelled too, for probes, but is no port
+lassign [dict get $tracks v1] t1 t2
+lassign [dict get $track_span v1] x1
+box values [g $x1]um [g $t1]um [g [+ $x1 0.5]]um [g $t2]um
+label v1 c metal4
+
 set index 0
 foreach net $ports {
     lassign [dict get $tracks $net] t1 t2
