@@ -382,13 +382,15 @@ proc add_quad {row a b} {
 
 # floorplan order, left to right; what is left over goes at the end of its group.
 # The v1 and v2 drivers sit where the groups meet, over the capacitor array.
-set stage_n {Mbias Mbiasc Mpbn Mpbnc Mncas Mnd Mndc Mtailx {M3 M4} {M1 M2} Mtail Mdown Mdownc}
-set stage_p {Mbp Mbpc Mbn Mbnc Mpd Mpdc Mloadx Mfoldx Mloady Mfoldy}
-set pair_n {Mon Moff Mpad Mref Rref Rtail Mtail Mb Ma Rsink Msink}
-set pair_p {Mpboff Mref_load Msource Msourcec}
+set stage_n {Mbias Mpbn Mpbnc Mncas Mnd Mndc Mtailx {M3 M4} {M1 M2} Mcx Mcy Mtail Mdown Mdownc}
+set stage_p {Mbp Mbpc Mbn Mbnc Mpd Mpdc Mgs Mcmp Mcmn Mloadx Mfoldx Mloady Mfoldy}
+set pair_n {Mon Moff Mpad Mref Rref Rtail Mtail Mb Ma}
+set pair_p {Mpboff Mref_load Msource}
+set drive_n {Msink Rsink}
+set drive_p {Msourcec}
 set core_n {Minv1_n Minv2_n Minv3_n Minv4_n Minv5_n Mvin_n Mvcm_n Mdiode Mrep}
 set core_p {Rdelay Rrep Minv1_p Minv2_p Minv3_p Minv4_p Minv5_p Mvin_p Mvcm_p}
-set groups {{"" left} {xt/ right} {xa/ right} {xb/ left}}
+set groups {{core left} {pair right} {xa right} {drive left} {xb left}}
 
 proc add_list {row prefix names} {
     foreach entry $names {
@@ -412,18 +414,26 @@ proc add_rest {prefix} {
     }
 }
 
-foreach entry $groups {
-    lassign $entry group align
-    switch $group {
-        "" {set lists [list $core_p $core_n]}
-        xt/ {set lists [list $pair_p $pair_n]}
-        xa/ {set lists [list $stage_p $stage_n]}
-        xb/ {set lists [list [lreverse $stage_p] [lreverse $stage_n]]}
-    }
-    add_list p $group [lindex $lists 0]
-    add_list n $group [lindex $lists 1]
-    add_rest $group
-}
+# the test pair's drivers of v2 stand between the stages, as a group of their own
+set group core
+add_list p "" $core_p
+add_list n "" $core_n
+add_rest ""
+set group drive
+add_list p xt/ $drive_p
+add_list n xt/ $drive_n
+set group pair
+add_list p xt/ $pair_p
+add_list n xt/ $pair_n
+add_rest xt/
+set group xa
+add_list p xa/ $stage_p
+add_list n xa/ $stage_n
+add_rest xa/
+set group xb
+add_list p xb/ [lreverse $stage_p]
+add_list n xb/ [lreverse $stage_n]
+add_rest xb/
 unset group
 set mims {}
 foreach record $all_devices {
@@ -454,6 +464,12 @@ set track_space 0.4
 set wide_space 2.0
 set stub_space 0.3
 set piece_gap 0.6
+
+# a p device with its body off vdd keeps the generator's own well, clear of the row's well
+set well_gap 1.5
+proc own_well {piece row} {
+    expr {$row eq "p" && [lindex $piece 1] eq "mos" && [dict get [lindex $piece 3] B] ne "vdd"}
+}
 
 # capacitors: C1 and C2 in the array, the rest in a row beside it
 set array_units {}
@@ -492,19 +508,21 @@ proc default_width {piece} {
 foreach row {p n} {
     foreach piece $row_pieces($row) {
         set width([lindex $piece 0]) [default_width $piece]
+        set lead([lindex $piece 0]) 0
     }
 }
 
 # place the rows, give each net a track, then find a column for every stub
 proc plan {} {
-    global row_pieces width geometry
+    global row_pieces width geometry lead
     set side(p) -1
     set side(n) 1
     foreach row {p n} {
         foreach piece $row_pieces($row) {
             set name [lindex $piece 0]
             lassign [build_piece $piece $side($row) $width($name)] cell bbox pins well
-            set size($name) [expr {[lindex $bbox 2] - [lindex $bbox 0] + $::piece_gap}]
+            set size($name) [expr {[lindex $bbox 2] - [lindex $bbox 0] + $::piece_gap + $lead($name)}]
+            if {[own_well $piece $row]} {set size($name) [expr {$size($name) + 2 * $::well_gap}]}
             set key [lindex $piece 4],$row
             set extent($key) [expr {([info exists extent($key)] ? $extent($key) : 0) + $size($name)}]
             set built($name) [list $cell $bbox $pins $well]
@@ -524,7 +542,8 @@ proc plan {} {
                 if {[lindex $piece 4] ne $group} continue
                 set name [lindex $piece 0]
                 lassign $built($name) cell bbox pins well
-                set geometry($name) [list $cell [- $x [lindex $bbox 0]] $bbox $pins $row 0 $well]
+                set shift [expr {([own_well $piece $row] ? $::well_gap : 0) + $lead($name)}]
+                set geometry($name) [list $cell [expr {$x + $shift - [lindex $bbox 0]}] $bbox $pins $row 0 $well]
                 set x [+ $x $size($name)]
             }
         }
@@ -585,19 +604,27 @@ proc plan {} {
                 lassign [dict get $pins $pin] x1 y1 x2 y2
                 set ws [stub_width $net $pin]
                 if {$pin eq "B"} {set ws 0.44}
-                set lo [expr {$xo + $x1 + $ws / 2.0 + 0.06}]
-                set hi [expr {$xo + $x2 - $ws / 2.0 - 0.06}]
                 set yp [expr {$yo + ($y1 + $y2) / 2.0}]
                 lassign [dict get $::tracks $net] t1 t2
                 set yt [expr {($t1 + $t2) / 2.0}]
-                lappend requests [list [expr {$hi - $lo}] $name $pin $net $ws $lo $hi $yp $yt [- $y2 $y1]]
+                # a long bar on v1 or v2 gets a stub for every 20 um of it
+                set count 1
+                if {$ws > 2.0} {set count [expr {max(1, int(ceil(($x2 - $x1) / 20.0)))}]}
+                set step [expr {($x2 - $x1) / double($count)}]
+                for {set i 0} {$i < $count} {incr i} {
+                    set s1 [expr {$xo + $x1 + $i * $step}]
+                    set s2 [+ $s1 $step]
+                    set lo [expr {$s1 + $ws / 2.0 + 0.06}]
+                    set hi [expr {$s2 - $ws / 2.0 - 0.06}]
+                    lappend requests [list [expr {$hi - $lo}] $name $pin $net $ws $lo $hi $yp $yt [- $y2 $y1] $s1 $s2]
+                }
             }
         }
     }
     set ::stubs {}
     set failed {}
     foreach request [lsort -real -index 0 $requests] {
-        lassign $request range name pin net ws lo hi yp yt ph
+        lassign $request range name pin net ws lo hi yp yt ph s1 s2
         set ya [expr {min($yp, $yt) - 1.1}]
         set yb [expr {max($yp, $yt) + 1.1}]
         set near {}
@@ -622,9 +649,9 @@ proc plan {} {
             if {$clear} {set found $x; break}
         }
         if {$found eq ""} {
-            lappend failed $name
+            lappend failed [list $name $pin]
         } else {
-            lappend ::stubs [list $name $pin $net $ws $found $ya $yb $yp $yt $ph]
+            lappend ::stubs [list $name $pin $net $ws $found $ya $yb $yp $yt $ph $s1 $s2]
         }
     }
     return [lsort -unique $failed]
@@ -633,13 +660,19 @@ proc plan {} {
 for {set pass 0} {$pass < 30} {incr pass} {
     set failed [plan]
     if {$failed eq ""} break
-    puts "pass $pass: widening $failed"
-    foreach name $failed {
-        set width($name) [+ $width($name) 1.0]
+    puts "pass $pass: no column for [join $failed {, }]"
+    # a ring pad has one column, so its device moves; other pins get wider bars
+    foreach entry $failed {
+        lassign $entry name pin
+        if {$pin eq "B"} {
+            set lead($name) [+ $lead($name) 1.0]
+        } else {
+            set width($name) [+ $width($name) 1.0]
+        }
     }
 }
 if {$failed ne ""} {
-    error "no stub column for $failed"
+    error "no stub column for [join $failed {, }]"
 }
 
 load core
@@ -648,17 +681,22 @@ box values 0 0 0 0
 # rows
 foreach row {p n} {
     set run {}
-    foreach piece [concat $row_pieces($row) [list {end}]] {
+    set ordered [lsort -command {apply {{a b} {
+        set xa [lindex $::geometry([lindex $a 0]) 1]
+        set xb [lindex $::geometry([lindex $b 0]) 1]
+        expr {$xa < $xb ? -1 : $xa > $xb}
+    }}} $row_pieces($row)]
+    foreach piece [concat $ordered [list {end}]] {
         set name [lindex $piece 0]
         if {$name ne "end"} {
             lassign $geometry($name) cell xo bbox pins - yo well
             place $cell $xo $yo
         }
-        if {$name ne "end" && $well ne ""} {
+        if {$name ne "end" && $well ne "" && ![own_well $piece $row]} {
             lassign $well x1 y1 x2 y2
             lappend run [list [+ $xo $x1] [+ $yo $y1] [+ $xo $x2] [+ $yo $y2]]
         } elseif {$run ne ""} {
-            # one well for each run of p devices, all at vdd
+            # one well for each run of p devices at vdd
             lassign [bounds [dict create a $run]] x1 y1 x2 y2
             rect nwell $x1 $y1 $x2 $y2
             set run {}
@@ -872,11 +910,9 @@ foreach net {v1 v2} {
     set worst 0
     set worst_text ""
     foreach stub $stubs {
-        lassign $stub name pin stub_net ws x ya yb yp yt ph
+        lassign $stub name pin stub_net ws x ya yb yp yt ph s1 s2
         if {$stub_net ne $net || $pin ne "D"} continue
-        lassign $geometry($name) cell xo bbox pins
-        lassign [dict get $pins D] bx1 by1 bx2 by2
-        set bar [expr {[dict get $sheet m2] * max(abs($x - $xo - $bx1), abs($xo + $bx2 - $x)) / ($by2 - $by1)}]
+        set bar [expr {[dict get $sheet m2] * max($x - $s1, $s2 - $x) / $ph}]
         set via2 [expr {[dict get $sheet via2] / [cuts via2 [- $ws 0.12] [- $ph 0.28]]}]
         set tall [expr {min($tw / 2.0 - 0.06, 1.0)}]
         set via3 [expr {[dict get $sheet via3] / [cuts via3 [- $ws 0.12] [expr {2 * $tall}]]}]

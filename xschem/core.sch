@@ -14,9 +14,9 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=9.8
+W=24.2
 L=0.5
-nf=4
+nf=14
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode lab=rd}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=2.4
+W=4.84
 L=0.5
 nf=2
 model=nfet_01v8_lvt
@@ -40,10 +40,10 @@ W=0.35
 L=100
 model=res_high_po
 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l1_Rrep lab=v2}
+C {lab_pin.sym} 960 -30 0 0 {name=l1_Rrep lab=vi}
 C {lab_pin.sym} 960 30 0 0 {name=l2_Rrep lab=vrep}
 C {lab_pin.sym} 940 0 0 1 {name=l3_Rrep lab=vss}
-T {DC of v2, a light load on it} 900 60 0 0 0.2 0.2 {}
+T {DC of vi, the input common mode, which the core cannot pull} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=Crep
 W=20
 L=20
@@ -84,8 +84,8 @@ C {lab_pin.sym} 560 290 0 0 {name=l7_xt lab=vdd}
 C {lab_pin.sym} 560 310 0 0 {name=l8_xt lab=vss}
 T {test pair} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 260 0 0 {name=C1_0
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 960 230 0 0 {name=l1_C1_0 lab=v1}
 C {lab_pin.sym} 960 290 0 0 {name=l2_C1_0 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 260 0 0 {name=C1_1
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -102,8 +102,8 @@ C {lab_pin.sym} 1440 230 0 0 {name=l1_C1_1 lab=v1}
 C {lab_pin.sym} 1440 290 0 0 {name=l2_C1_1 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=C1_2
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 1920 230 0 0 {name=l1_C1_2 lab=v1}
 C {lab_pin.sym} 1920 290 0 0 {name=l2_C1_2 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C1_3
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -120,8 +120,8 @@ C {lab_pin.sym} 0 490 0 0 {name=l1_C1_3 lab=v1}
 C {lab_pin.sym} 0 550 0 0 {name=l2_C1_3 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 520 0 0 {name=C1_4
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -129,8 +129,8 @@ C {lab_pin.sym} 480 490 0 0 {name=l1_C1_4 lab=v1}
 C {lab_pin.sym} 480 550 0 0 {name=l2_C1_4 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=C1_5
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -138,8 +138,8 @@ C {lab_pin.sym} 960 490 0 0 {name=l1_C1_5 lab=v1}
 C {lab_pin.sym} 960 550 0 0 {name=l2_C1_5 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 520 0 0 {name=C1_6
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -147,8 +147,8 @@ C {lab_pin.sym} 1440 490 0 0 {name=l1_C1_6 lab=v1}
 C {lab_pin.sym} 1440 550 0 0 {name=l2_C1_6 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=C1_7
-W=14.05
-L=14.05
+W=14
+L=14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -156,8 +156,8 @@ C {lab_pin.sym} 1920 490 0 0 {name=l1_C1_7 lab=v1}
 C {lab_pin.sym} 1920 550 0 0 {name=l2_C1_7 lab=vss}
 T {C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=C2_0
-W=12.25
-L=12.25
+W=12.15
+L=12.15
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -165,8 +165,8 @@ C {lab_pin.sym} 0 750 0 0 {name=l1_C2_0 lab=v2}
 C {lab_pin.sym} 0 810 0 0 {name=l2_C2_0 lab=vss}
 T {C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 780 0 0 {name=C2_1
-W=12.25
-L=12.25
+W=12.15
+L=12.15
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 480 750 0 0 {name=l1_C2_1 lab=v2}
 C {lab_pin.sym} 480 810 0 0 {name=l2_C2_1 lab=vss}
 T {C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 780 0 0 {name=C2_2
-W=12.25
-L=12.25
+W=12.15
+L=12.15
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -183,8 +183,8 @@ C {lab_pin.sym} 960 750 0 0 {name=l1_C2_2 lab=v2}
 C {lab_pin.sym} 960 810 0 0 {name=l2_C2_2 lab=vss}
 T {C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units} 900 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=C2_3
-W=12.25
-L=12.25
+W=12.15
+L=12.15
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}

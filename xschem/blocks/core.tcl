@@ -9,9 +9,9 @@ pin vdd inout
 pin vss inout
 
 # bias
-nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 9.8 L 0.5 nf 4} "reference for every tail, f0 20.0 MHz at tt"
-nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 2.4 L 0.5 nf 2} "M1's density, holds Mdiode at the tails' VDS"
-rhp Rrep {P v2 M vrep B vss} {W 0.35 L 100} "DC of v2, a light load on it"
+nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 24.2 L 0.5 nf 14} "reference for every tail, f0 20.0 MHz at tt"
+nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.84 L 0.5 nf 2} "M1's density, holds Mdiode at the tails' VDS"
+rhp Rrep {P vi M vrep B vss} {W 0.35 L 100} "DC of vi, the input common mode, which the core cannot pull"
 mim Crep {c0 vrep c1 vss} {W 20 L 20 MF 1} "350 kHz with Rrep"
 
 # stages
@@ -20,18 +20,18 @@ sub xb ota_stage {inp v1 inn v2 out v2 nbias ibias pcas pcas_b ncas ncas_b vdd v
 sub xt test_pair {v2 v2 vcm vcm nbias ibias pcas pcas_b en dly en_b dly_b vdd vdd vss vss} "test pair"
 
 # integrating capacitors
-mim C1_0 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_1 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_2 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_3 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_4 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_5 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_6 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C1_7 {c0 v1 c1 vss} {W 14.05 L 14.05 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
-mim C2_0 {c0 v2 c1 vss} {W 12.25 L 12.25 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
-mim C2_1 {c0 v2 c1 vss} {W 12.25 L 12.25 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
-mim C2_2 {c0 v2 c1 vss} {W 12.25 L 12.25 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
-mim C2_3 {c0 v2 c1 vss} {W 12.25 L 12.25 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
+mim C1_0 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_1 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_2 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_3 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_4 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_5 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_6 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C1_7 {c0 v1 c1 vss} {W 14 L 14 MF 1} "C1 unit, with v1's extracted wiring the 3.70 pF of 15 um units"
+mim C2_0 {c0 v2 c1 vss} {W 12.15 L 12.15 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
+mim C2_1 {c0 v2 c1 vss} {W 12.15 L 12.15 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
+mim C2_2 {c0 v2 c1 vss} {W 12.15 L 12.15 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
+mim C2_3 {c0 v2 c1 vss} {W 12.15 L 12.15 MF 1} "C2 unit, with v2's extracted wiring the 1.74 pF of 14.5 um units"
 mim Cvcm_0 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_1 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_2 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"

@@ -8,7 +8,7 @@
 
 The transistors stand in two rows that face one routing channel, the PMOS row above it and the NMOS row below. Each device brings its drain and source out on m2 bars on the channel side of its guard ring and its gate on an m2 bar on the far side, and its ring contact on a small m2 pad beside the ring. From every pin an m3 stub runs straight into the channel, to one m4 track per net. The script finds a column for each stub that keeps the m3 spacing, and widens a device's bars where it cannot. The PMOS row sits in one n-well at vdd, and every p-tap ring is vss, so vss is the only net that taps the substrate.
 
-Left to right, the rows hold the test-mode logic and input gates, the test pair, stage a and stage b (mirrored). The devices that drive v1 and v2 therefore meet near the middle, above the capacitor array. Rdelay and Rrep are snakes in the PMOS row outside the well, where both of their ends face the channel.
+Left to right, the rows hold the test-mode logic and input gates, the test pair, stage a, the test pair's two drivers of v2 (Msourcec and Msink) and stage b (mirrored). The devices that drive v1 and v2 therefore meet near the middle, above the capacitor array. Rdelay and Rrep are snakes in the PMOS row outside the well, where both of their ends face the channel. The input followers of each stage (Mcmp, Mcmn) have their body at nc, so they keep their own well with 1.5 um more space on either side.
 
 The capacitors lie below the NMOS row on one m3 sheet at vss, which is tied to the vss track by m4 straps across the NMOS row. Every top plate reaches its track on an m5 strap.
 
@@ -27,16 +27,16 @@ A is C1 and B is C2, and both centroids are at the array's centre. Each column c
 
 ## V1 and V2
 
-The v1 and v2 tracks are 3.6 um wide with 2 um of space on either side, the drain stubs on them 3 um wide, and the straps from the array 3.6 um wide. The script prints the series resistance of the route from each drain on v1 and v2 to the array, from its own geometry, the kit's sheet and via resistances (the extract section of sky130A.tech) and the via cuts that the GDS output squares into each via. The figure below is the worst drain, with its drain bar taken from the far end of the bar.
+The v1 and v2 tracks are 3.6 um wide with 2 um of space on either side, the drain stubs on them 3 um wide (one for every 20 um of a drain bar), and the straps from the array 3.6 um wide. The script prints the series resistance of the route from each drain on v1 and v2 to the array, from its own geometry, the kit's sheet and via resistances (the extract section of sky130A.tech) and the via cuts that the GDS output squares into each via. The figure below is the worst drain, with its drain bar taken from the far end of the bar.
 
 | Node | Worst drain | Resistance | Largest parts |
 |---|---|---|---|
-| v1 | stage a, Mfoldy | 2.42 Ohm | strap 0.77, stub 0.75, drain bar 0.45 |
-| v2 | test pair, Msink | 4.42 Ohm | track 1.53, drain bar 1.15, strap 0.69 |
+| v1 | stage a, Mfoldy | 2.39 Ohm | strap 0.87, stub 0.62, drain bar 0.45 |
+| v2 | test pair, Msink | 2.57 Ohm | strap 0.81, drain bar 0.69, stub 0.54 |
 
-Extraction is C only, and these stay below 5 Ohm. They come from `make layout` at the commit that adds this file, on the stage of commit 022f596.
+Extraction is C only, and these stay below 5 Ohm. They come from `make layout` at the commit that last changed this file, on the stage of commit 24a1720.
 
-The extracted netlist of the same run puts 456 fF on v1 and 501 fF on v2 beside the MIM devices (v1 to vss 285 fF, v2 to vss 221 fF, v1 to v2 62 fF). Of that, 145 fF and 56 fF are the coupling that Magic extracts between the plates of the units themselves. The C1 and C2 units (14.05 um and 12.25 um) are sized so that units and wiring add up to the capacitance that the block list held before the core was drawn.
+The extracted netlist of the same run puts 471 fF on v1 and 514 fF on v2 beside the MIM devices (v1 to vss 296 fF, v2 to vss 231 fF, v1 to v2 68 fF). Of that, 144 fF and 55 fF are the coupling that Magic extracts between the plates of the units themselves. The C1 and C2 units (14 um and 12.15 um) are sized so that units and wiring add up to the capacitance that the block list held before the core was drawn.
 
 ## Ports
 
@@ -52,4 +52,4 @@ Every port is a label on its m4 track in the top cell.
 
 `signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 13.97 uA into ibias, the DAC's output at code 36 at tt, and prints f0 of the normal mode. The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
 
-The dense parts of the channel hold about 60 tracks, so the core is about 590 um by 196 um. The rows are not folded, which a second pass could do to shorten the v2 track.
+The channel holds about 70 tracks, and the rows are not folded, so the core is about 772 um by 198 um. Folding the rows would shorten the tracks and the v2 wiring.
