@@ -6,9 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl sim test unit signoff corners clean
+.PHONY: all schematics netlists rtl layout sim test unit signoff corners clean
 
-all: schematics netlists rtl
+all: schematics netlists rtl layout
 
 # schematics and symbols, typed out from xschem/blocks
 schematics: $(foreach b,$(BLOCKS),xschem/$(b).sch)
@@ -38,6 +38,17 @@ build/freq_counter_cosim.vvp: rtl/freq_counter_cosim.sv rtl/freq_counter.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# the drawn core, from its block lists
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/core.gds
+
+build/core.gds: layout/core.tcl xschem/draw.tcl xschem/blocks/core.tcl xschem/blocks/ota_stage.tcl xschem/blocks/test_pair.tcl
+	mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null
+	test -s $@
+
 # the ac bench at typical
 sim: all
 	signoff sim $(CONFIG) ac --corner tt
@@ -47,8 +58,12 @@ unit:
 
 test: all unit signoff
 
+# both configurations run, and either failing fails the target
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/core.toml || status=1; \
+	exit $$status
 
 # the crossings of the specification's ranges, outside CI; minutes, writes doc/corners.md
 corners: all
