@@ -37,9 +37,9 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Moff lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Moff lab=vss}
 T {tail off outside test mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mtail
-W=47.8
+W=105.6
 L=0.5
-nf=30
+nf=66
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l1_Mtail lab=ts}
@@ -73,25 +73,25 @@ L=0.5
 nf=30
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l1_Mb lab=v2}
+C {lab_pin.sym} 20 230 0 0 {name=l1_Mb lab=so}
 C {lab_pin.sym} -20 260 0 1 {name=l2_Mb lab=vcm}
 C {lab_pin.sym} 20 290 0 0 {name=l3_Mb lab=ts}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mb lab=vss}
 T {quarter density, compresses before stage b} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=Mref
-W=20.8
+W=26.4
 L=0.5
-nf=13
+nf=16
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 230 0 0 {name=l1_Mref lab=pb}
 C {lab_pin.sym} 460 260 0 1 {name=l2_Mref lab=tbias}
 C {lab_pin.sym} 500 290 0 0 {name=l3_Mref lab=rr}
 C {lab_pin.sym} 500 260 0 0 {name=l4_Mref lab=vss}
-T {half the tail at VDS 1.1 V} 420 320 0 0 0.2 0.2 {}
+T {a quarter of the tail} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 260 0 0 {name=Rref
 W=2.85
-L=2.885
+L=5
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_Rref lab=rr}
@@ -99,8 +99,8 @@ C {lab_pin.sym} 960 290 0 0 {name=l2_Rref lab=vss}
 C {lab_pin.sym} 940 260 0 1 {name=l3_Rref lab=vss}
 T {as Rtail, scaled} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 260 0 0 {name=Mref_load
-W=6
-L=0.35
+W=10
+L=0.7
 nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1460 290 0 0 {name=l1_Mref_load lab=pb}
 C {lab_pin.sym} 1420 260 0 1 {name=l2_Mref_load lab=pb}
 C {lab_pin.sym} 1460 230 0 0 {name=l3_Mref_load lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_Mref_load lab=vdd}
-T {diode of the DC source, same size as Msource} 1380 320 0 0 0.2 0.2 {}
+T {a quarter of Msource} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=Mpboff
 W=1
 L=0.15
@@ -121,44 +121,64 @@ C {lab_pin.sym} 1940 230 0 0 {name=l3_Mpboff lab=vdd}
 C {lab_pin.sym} 1940 260 0 0 {name=l4_Mpboff lab=vdd}
 T {source off outside test mode} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=Msource
-W=6
-L=0.35
-nf=2
+W=40
+L=0.7
+nf=8
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l1_Msource lab=so}
 C {lab_pin.sym} -20 520 0 1 {name=l2_Msource lab=pb}
 C {lab_pin.sym} 20 490 0 0 {name=l3_Msource lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l4_Msource lab=vdd}
-T {copy of Mref_load} -60 580 0 0 0.2 0.2 {}
+T {the whole tail, so Mb never starves the cascode} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 520 0 0 {name=Msourcec
-W=24
+W=32
 L=0.5
-nf=6
+nf=8
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 550 0 0 {name=l1_Msourcec lab=v2}
 C {lab_pin.sym} 460 520 0 1 {name=l2_Msourcec lab=pcas}
 C {lab_pin.sym} 500 490 0 0 {name=l3_Msourcec lab=so}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Msourcec lab=vdd}
-T {as stage output cascode} 420 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=Cpad
+T {as Mfoldy, the same delay as stage b} 420 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=Msink
+W=52.8
+L=0.5
+nf=32
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 980 490 0 0 {name=l1_Msink lab=v2}
+C {lab_pin.sym} 940 520 0 1 {name=l2_Msink lab=tbias}
+C {lab_pin.sym} 980 550 0 0 {name=l3_Msink lab=rk}
+C {lab_pin.sym} 980 520 0 0 {name=l4_Msink lab=vss}
+T {half the tail, takes the fold's DC} 900 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=Rsink
+W=2.85
+L=2.5
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} 1440 490 0 0 {name=l1_Rsink lab=rk}
+C {lab_pin.sym} 1440 550 0 0 {name=l2_Rsink lab=vss}
+C {lab_pin.sym} 1420 520 0 1 {name=l3_Rsink lab=vss}
+T {as Rtail, scaled} 1380 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=Cpad
 W=4
 L=4
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {lab_pin.sym} 960 490 0 0 {name=l1_Cpad lab=v2}
-C {lab_pin.sym} 960 550 0 0 {name=l2_Cpad lab=cn}
-T {sized by simulation, matches the count to f0, see the failure notes} 900 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=Mpad
+C {lab_pin.sym} 1920 490 0 0 {name=l1_Cpad lab=v2}
+C {lab_pin.sym} 1920 550 0 0 {name=l2_Cpad lab=cn}
+T {sized by simulation, matches the count to f0, see the failure notes} 1860 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mpad
 W=4
 L=0.15
 nf=2
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1460 490 0 0 {name=l1_Mpad lab=cn}
-C {lab_pin.sym} 1420 520 0 1 {name=l2_Mpad lab=en_b}
-C {lab_pin.sym} 1460 550 0 0 {name=l3_Mpad lab=vss}
-C {lab_pin.sym} 1460 520 0 0 {name=l4_Mpad lab=vss}
-T {on outside test mode} 1380 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 750 0 0 {name=l1_Mpad lab=cn}
+C {lab_pin.sym} -20 780 0 1 {name=l2_Mpad lab=en_b}
+C {lab_pin.sym} 20 810 0 0 {name=l3_Mpad lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l4_Mpad lab=vss}
+T {on outside test mode} -60 840 0 0 0.2 0.2 {}
