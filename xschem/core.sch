@@ -14,9 +14,9 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=9.8
+W=21
 L=0.5
-nf=4
+nf=12
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode lab=rd}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=2.4
+W=4.2
 L=0.5
 nf=2
 model=nfet_01v8_lvt

@@ -37,9 +37,9 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Moff lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Moff lab=vss}
 T {tail off outside test mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mtail
-W=105.6
+W=240
 L=0.5
-nf=66
+nf=120
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l1_Mtail lab=ts}
@@ -79,9 +79,9 @@ C {lab_pin.sym} 20 290 0 0 {name=l3_Mb lab=ts}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mb lab=vss}
 T {quarter density, compresses before stage b} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=Mref
-W=26.4
+W=60
 L=0.5
-nf=16
+nf=30
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 230 0 0 {name=l1_Mref lab=pb}
@@ -143,9 +143,9 @@ C {lab_pin.sym} 500 490 0 0 {name=l3_Msourcec lab=so}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Msourcec lab=vdd}
 T {as Mfoldy, the same delay as stage b} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=Msink
-W=52.8
+W=120
 L=0.5
-nf=32
+nf=60
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l1_Msink lab=v2}

@@ -10,14 +10,21 @@ pin vdd inout
 pin vss inout
 
 # tails
-nfet Mtail nfet_01v8_lvt {D sm G nbias S vss B vss} {W 81.6 L 0.5 nf 48} "Vdsat 0.08 V, keeps 0.1 V of margin at slow"
-nfet Mtailx nfet_01v8_lvt {D sc G nbias S vss B vss} {W 17 L 0.5 nf 10} "cross tail, 1/4 of main"
+nfet Mtail nfet_01v8_lvt {D sm G nbias S vss B vss} {W 122.4 L 0.5 nf 72} "Vdsat 0.08 V, keeps 0.1 V of margin at slow"
+nfet Mtailx nfet_01v8_lvt {D sc G nbias S vss B vss} {W 25.5 L 0.5 nf 15} "cross tail, 1/4 of main"
 
 # main pair and cross-coupled pair
-nfet M1 nfet_01v8_lvt {D x G inp S sm B vss} {W 7.5 L 0.5 nf 5} "IC about 4 at code 36"
-nfet M2 nfet_01v8_lvt {D y G inn S sm B vss} {W 7.5 L 0.5 nf 5} "IC about 4 at code 36"
-nfet M3 nfet_01v8_lvt {D y G inp S sc B vss} {W 6.2 L 0.5 nf 2} "cubic cancel, slight expansion"
-nfet M4 nfet_01v8_lvt {D x G inn S sc B vss} {W 6.2 L 0.5 nf 2} "cubic cancel, slight expansion"
+nfet M1 nfet_01v8_lvt {D xm G inp S sm B vss} {W 12 L 0.5 nf 6} "IC about 4 at code 36"
+nfet M2 nfet_01v8_lvt {D ym G inn S sm B vss} {W 12 L 0.5 nf 6} "IC about 4 at code 36"
+nfet M3 nfet_01v8_lvt {D ym G inp S sc B vss} {W 10 L 0.5 nf 2} "cubic cancel, slight expansion"
+nfet M4 nfet_01v8_lvt {D xm G inn S sc B vss} {W 10 L 0.5 nf 2} "cubic cancel, slight expansion"
+
+# input cascodes, gate a fixed height above the input common mode
+nfet Mcx nfet_01v8_lvt {D x G nc S xm B vss} {W 8 L 0.15 nf 4} "short, small load on xm"
+nfet Mcy nfet_01v8_lvt {D y G nc S ym B vss} {W 8 L 0.15 nf 4} "short, small load on ym"
+pfet Mgs pfet_01v8_lvt {D nc G pb S vdd B vdd} {W 6 L 1 nf 1} "12 uA for the followers, saturated at 1.71 V"
+pfet Mcmp pfet_01v8_lvt {D vss G inp S nc B nc} {W 2 L 0.5 nf 1} "follower in its own well, small load on the input"
+pfet Mcmn pfet_01v8_lvt {D vss G inn S nc B nc} {W 2 L 0.5 nf 1} "follower in its own well, small load on the input"
 
 # sources and fold cascodes
 pfet Mloadx pfet_01v8_lvt {D x G pb S vdd B vdd} {W 60 L 1 nf 12} "twice the side current, low gm for noise"
@@ -32,14 +39,12 @@ nfet Mdown nfet_01v8_lvt {D dn G nd S vss B vss} {W 6 L 1 nf 2} "copy of Mnd"
 nfet Mdownc nfet_01v8_lvt {D out G ncas S dn B vss} {W 6 L 0.15 nf 2} "copy of Mndc"
 
 # source gate, a cascoded diode at the sources' VSD
-nfet Mpbn nfet_01v8_lvt {D pbc G nbias S vss B vss} {W 9.8 L 0.5 nf 4} "copy of the core diode"
-nfet Mpbnc nfet_01v8_lvt {D pb G ncas S pbc B vss} {W 2 L 0.15 nf 1} "keeps the copy's VDS off the supply"
+nfet Mpbn nfet_01v8_lvt {D pb G nbias S vss B vss} {W 12.6 L 2 nf 4} "the core diode's current, long against the supply"
 pfet Mpd pfet_01v8_lvt {D pds G pb S vdd B vdd} {W 6 L 1 nf 1} "1/10 of Mloadx"
 pfet Mpdc pfet_01v8_lvt {D pb G pcas S pds B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
 
 # PMOS cascode gate, a fixed VSD below vdd
-nfet Mbias nfet_01v8_lvt {D bc G nbias S vss B vss} {W 9.8 L 0.5 nf 4} "copy of the core diode"
-nfet Mbiasc nfet_01v8_lvt {D pcas G ncas S bc B vss} {W 2 L 0.15 nf 1} "keeps the copy's VDS off the supply"
+nfet Mbias nfet_01v8_lvt {D pcas G nbias S vss B vss} {W 12.6 L 2 nf 4} "the core diode's current, long against the supply"
 pfet Mbp pfet_01v8_lvt {D pm G pcas S vdd B vdd} {W 1.1 L 1 nf 1} "triode, sets the sources' VSD"
 pfet Mbpc pfet_01v8_lvt {D pcas G pcas S pm B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
 
