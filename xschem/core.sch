@@ -14,9 +14,9 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=21
+W=24.2
 L=0.5
-nf=12
+nf=14
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode lab=rd}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=4.2
+W=4.84
 L=0.5
 nf=2
 model=nfet_01v8_lvt
@@ -40,10 +40,10 @@ W=0.35
 L=100
 model=res_high_po
 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l1_Rrep lab=v2}
+C {lab_pin.sym} 960 -30 0 0 {name=l1_Rrep lab=vi}
 C {lab_pin.sym} 960 30 0 0 {name=l2_Rrep lab=vrep}
 C {lab_pin.sym} 940 0 0 1 {name=l3_Rrep lab=vss}
-T {DC of v2, a light load on it} 900 60 0 0 0.2 0.2 {}
+T {DC of vi, the input common mode, which the core cannot pull} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=Crep
 W=20
 L=20

@@ -191,9 +191,9 @@ C {lab_pin.sym} 20 810 0 0 {name=l3_Mnd lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l4_Mnd lab=vss}
 T {Vdsat 0.2 V, low gm for noise} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 780 0 0 {name=Mndc
-W=6
-L=0.15
-nf=2
+W=12
+L=0.5
+nf=4
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 750 0 0 {name=l1_Mndc lab=nd}
@@ -213,9 +213,9 @@ C {lab_pin.sym} 980 810 0 0 {name=l3_Mdown lab=vss}
 C {lab_pin.sym} 980 780 0 0 {name=l4_Mdown lab=vss}
 T {copy of Mnd} 900 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 780 0 0 {name=Mdownc
-W=6
-L=0.15
-nf=2
+W=12
+L=0.5
+nf=4
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 0 {name=l1_Mdownc lab=out}
@@ -224,119 +224,130 @@ C {lab_pin.sym} 1460 810 0 0 {name=l3_Mdownc lab=dn}
 C {lab_pin.sym} 1460 780 0 0 {name=l4_Mdownc lab=vss}
 T {copy of Mndc} 1380 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 780 0 0 {name=Mpbn
-W=12.6
+W=19
 L=2
 nf=4
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1940 750 0 0 {name=l1_Mpbn lab=pb}
+C {lab_pin.sym} 1940 750 0 0 {name=l1_Mpbn lab=pbc}
 C {lab_pin.sym} 1900 780 0 1 {name=l2_Mpbn lab=nbias}
 C {lab_pin.sym} 1940 810 0 0 {name=l3_Mpbn lab=vss}
 C {lab_pin.sym} 1940 780 0 0 {name=l4_Mpbn lab=vss}
-T {the core diode's current, long against the supply} 1860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mpd
+T {the sources' current, 2.5 times the side's} 1860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=Mpbnc
+W=4
+L=0.5
+nf=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l1_Mpbnc lab=pb}
+C {lab_pin.sym} -20 1040 0 1 {name=l2_Mpbnc lab=ncas}
+C {lab_pin.sym} 20 1070 0 0 {name=l3_Mpbnc lab=pbc}
+C {lab_pin.sym} 20 1040 0 0 {name=l4_Mpbnc lab=vss}
+T {keeps Mpbn's VDS off the supply} -60 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1040 0 0 {name=Mpd
 W=6
 L=1
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l1_Mpd lab=pds}
-C {lab_pin.sym} -20 1040 0 1 {name=l2_Mpd lab=pb}
-C {lab_pin.sym} 20 1010 0 0 {name=l3_Mpd lab=vdd}
-C {lab_pin.sym} 20 1040 0 0 {name=l4_Mpd lab=vdd}
-T {1/10 of Mloadx} -60 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1040 0 0 {name=Mpdc
+C {lab_pin.sym} 500 1070 0 0 {name=l1_Mpd lab=pds}
+C {lab_pin.sym} 460 1040 0 1 {name=l2_Mpd lab=pb}
+C {lab_pin.sym} 500 1010 0 0 {name=l3_Mpd lab=vdd}
+C {lab_pin.sym} 500 1040 0 0 {name=l4_Mpd lab=vdd}
+T {1/10 of Mloadx} 420 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1040 0 0 {name=Mpdc
 W=6.4
 L=0.5
 nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 0 {name=l1_Mpdc lab=pb}
-C {lab_pin.sym} 460 1040 0 1 {name=l2_Mpdc lab=pcas}
-C {lab_pin.sym} 500 1010 0 0 {name=l3_Mpdc lab=pds}
-C {lab_pin.sym} 500 1040 0 0 {name=l4_Mpdc lab=vdd}
-T {Mfoldx at its current density} 420 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=Mbias
-W=12.6
+C {lab_pin.sym} 980 1070 0 0 {name=l1_Mpdc lab=pb}
+C {lab_pin.sym} 940 1040 0 1 {name=l2_Mpdc lab=pcas}
+C {lab_pin.sym} 980 1010 0 0 {name=l3_Mpdc lab=pds}
+C {lab_pin.sym} 980 1040 0 0 {name=l4_Mpdc lab=vdd}
+T {Mfoldx at its current density} 900 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mbias
+W=25
 L=2
 nf=4
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 0 {name=l1_Mbias lab=pcas}
-C {lab_pin.sym} 940 1040 0 1 {name=l2_Mbias lab=nbias}
-C {lab_pin.sym} 980 1070 0 0 {name=l3_Mbias lab=vss}
-C {lab_pin.sym} 980 1040 0 0 {name=l4_Mbias lab=vss}
-T {the core diode's current, long against the supply} 900 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mbp
-W=1.1
+C {lab_pin.sym} 1460 1010 0 0 {name=l1_Mbias lab=pcas}
+C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mbias lab=nbias}
+C {lab_pin.sym} 1460 1070 0 0 {name=l3_Mbias lab=vss}
+C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mbias lab=vss}
+T {the core diode's current, long against the supply} 1380 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mbp
+W=1.2
 L=1
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1460 1070 0 0 {name=l1_Mbp lab=pm}
-C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mbp lab=pcas}
-C {lab_pin.sym} 1460 1010 0 0 {name=l3_Mbp lab=vdd}
-C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mbp lab=vdd}
-T {triode, sets the sources' VSD} 1380 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mbpc
+C {lab_pin.sym} 1940 1070 0 0 {name=l1_Mbp lab=pm}
+C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mbp lab=pcas}
+C {lab_pin.sym} 1940 1010 0 0 {name=l3_Mbp lab=vdd}
+C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mbp lab=vdd}
+T {triode, sets the sources' VSD} 1860 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mbpc
 W=6.4
 L=0.5
 nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1940 1070 0 0 {name=l1_Mbpc lab=pcas}
-C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mbpc lab=pcas}
-C {lab_pin.sym} 1940 1010 0 0 {name=l3_Mbpc lab=pm}
-C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mbpc lab=vdd}
-T {Mfoldx at its current density} 1860 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mbn
-W=3
+C {lab_pin.sym} 20 1330 0 0 {name=l1_Mbpc lab=pcas}
+C {lab_pin.sym} -20 1300 0 1 {name=l2_Mbpc lab=pcas}
+C {lab_pin.sym} 20 1270 0 0 {name=l3_Mbpc lab=pm}
+C {lab_pin.sym} 20 1300 0 0 {name=l4_Mbpc lab=vdd}
+T {Mfoldx at its current density} -60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mbn
+W=0.55
 L=1
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l1_Mbn lab=nm}
-C {lab_pin.sym} -20 1300 0 1 {name=l2_Mbn lab=pb}
-C {lab_pin.sym} 20 1270 0 0 {name=l3_Mbn lab=vdd}
-C {lab_pin.sym} 20 1300 0 0 {name=l4_Mbn lab=vdd}
-T {half of Mpd} -60 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mbnc
+C {lab_pin.sym} 500 1330 0 0 {name=l1_Mbn lab=nm}
+C {lab_pin.sym} 460 1300 0 1 {name=l2_Mbn lab=pcas}
+C {lab_pin.sym} 500 1270 0 0 {name=l3_Mbn lab=vdd}
+C {lab_pin.sym} 500 1300 0 0 {name=l4_Mbn lab=vdd}
+T {half of Mbp, so ncas never waits for pb} 420 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1300 0 0 {name=Mbnc
 W=3.2
 L=0.5
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 500 1330 0 0 {name=l1_Mbnc lab=ncas}
-C {lab_pin.sym} 460 1300 0 1 {name=l2_Mbnc lab=pcas}
-C {lab_pin.sym} 500 1270 0 0 {name=l3_Mbnc lab=nm}
-C {lab_pin.sym} 500 1300 0 0 {name=l4_Mbnc lab=vdd}
-T {half of Mpdc} 420 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1300 0 0 {name=Mncas
+C {lab_pin.sym} 980 1330 0 0 {name=l1_Mbnc lab=ncas}
+C {lab_pin.sym} 940 1300 0 1 {name=l2_Mbnc lab=pcas}
+C {lab_pin.sym} 980 1270 0 0 {name=l3_Mbnc lab=nm}
+C {lab_pin.sym} 980 1300 0 0 {name=l4_Mbnc lab=vdd}
+T {half of Mbpc} 900 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1300 0 0 {name=Mncas
 W=1
-L=6
+L=8
 nf=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 0 {name=l1_Mncas lab=ncas}
-C {lab_pin.sym} 940 1300 0 1 {name=l2_Mncas lab=ncas}
-C {lab_pin.sym} 980 1330 0 0 {name=l3_Mncas lab=vss}
-C {lab_pin.sym} 980 1300 0 0 {name=l4_Mncas lab=vss}
-T {VGS of Mdownc plus Mdown's VDS} 900 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1300 0 0 {name=Cwm
+C {lab_pin.sym} 1460 1270 0 0 {name=l1_Mncas lab=ncas}
+C {lab_pin.sym} 1420 1300 0 1 {name=l2_Mncas lab=ncas}
+C {lab_pin.sym} 1460 1330 0 0 {name=l3_Mncas lab=vss}
+C {lab_pin.sym} 1460 1300 0 0 {name=l4_Mncas lab=vss}
+T {VGS of Mdownc plus Mdown's VDS} 1380 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=Cwm
 W=1.45
 L=1.45
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {lab_pin.sym} 1440 1270 0 0 {name=l1_Cwm lab=sm}
-C {lab_pin.sym} 1440 1330 0 0 {name=l2_Cwm lab=vss}
-T {wire load estimate} 1380 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=Cwc
-W=1.45
-L=1.45
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {lab_pin.sym} 1920 1270 0 0 {name=l1_Cwc lab=sc}
-C {lab_pin.sym} 1920 1330 0 0 {name=l2_Cwc lab=vss}
+C {lab_pin.sym} 1920 1270 0 0 {name=l1_Cwm lab=sm}
+C {lab_pin.sym} 1920 1330 0 0 {name=l2_Cwm lab=vss}
 T {wire load estimate} 1860 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=Cwc
+W=1.45
+L=1.45
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l1_Cwc lab=sc}
+C {lab_pin.sym} 0 1590 0 0 {name=l2_Cwc lab=vss}
+T {wire load estimate} -60 1620 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@ pin vdd inout
 pin vss inout
 
 # bias
-nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 21 L 0.5 nf 12} "reference for every tail, f0 20.0 MHz at tt"
-nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.2 L 0.5 nf 2} "M1's density, holds Mdiode at the tails' VDS"
-rhp Rrep {P v2 M vrep B vss} {W 0.35 L 100} "DC of v2, a light load on it"
+nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 24.2 L 0.5 nf 14} "reference for every tail, f0 20.0 MHz at tt"
+nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.84 L 0.5 nf 2} "M1's density, holds Mdiode at the tails' VDS"
+rhp Rrep {P vi M vrep B vss} {W 0.35 L 100} "DC of vi, the input common mode, which the core cannot pull"
 mim Crep {c0 vrep c1 vss} {W 20 L 20 MF 1} "350 kHz with Rrep"
 
 # stages

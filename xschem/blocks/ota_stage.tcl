@@ -34,24 +34,25 @@ pfet Mfoldy pfet_01v8_lvt {D out G pcas S y B vdd} {W 32 L 0.5 nf 8} "short, its
 
 # output mirror, cascoded on both sides
 nfet Mnd nfet_01v8_lvt {D nds G nd S vss B vss} {W 6 L 1 nf 2} "Vdsat 0.2 V, low gm for noise"
-nfet Mndc nfet_01v8_lvt {D nd G ncas S nds B vss} {W 6 L 0.15 nf 2} "holds Mnd at the VDS of Mdown"
+nfet Mndc nfet_01v8_lvt {D nd G ncas S nds B vss} {W 12 L 0.5 nf 4} "holds Mnd at the VDS of Mdown"
 nfet Mdown nfet_01v8_lvt {D dn G nd S vss B vss} {W 6 L 1 nf 2} "copy of Mnd"
-nfet Mdownc nfet_01v8_lvt {D out G ncas S dn B vss} {W 6 L 0.15 nf 2} "copy of Mndc"
+nfet Mdownc nfet_01v8_lvt {D out G ncas S dn B vss} {W 12 L 0.5 nf 4} "copy of Mndc"
 
 # source gate, a cascoded diode at the sources' VSD
-nfet Mpbn nfet_01v8_lvt {D pb G nbias S vss B vss} {W 12.6 L 2 nf 4} "the core diode's current, long against the supply"
+nfet Mpbn nfet_01v8_lvt {D pbc G nbias S vss B vss} {W 19 L 2 nf 4} "the sources' current, 2.5 times the side's"
+nfet Mpbnc nfet_01v8_lvt {D pb G ncas S pbc B vss} {W 4 L 0.5 nf 1} "keeps Mpbn's VDS off the supply"
 pfet Mpd pfet_01v8_lvt {D pds G pb S vdd B vdd} {W 6 L 1 nf 1} "1/10 of Mloadx"
 pfet Mpdc pfet_01v8_lvt {D pb G pcas S pds B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
 
 # PMOS cascode gate, a fixed VSD below vdd
-nfet Mbias nfet_01v8_lvt {D pcas G nbias S vss B vss} {W 12.6 L 2 nf 4} "the core diode's current, long against the supply"
-pfet Mbp pfet_01v8_lvt {D pm G pcas S vdd B vdd} {W 1.1 L 1 nf 1} "triode, sets the sources' VSD"
+nfet Mbias nfet_01v8_lvt {D pcas G nbias S vss B vss} {W 25 L 2 nf 4} "the core diode's current, long against the supply"
+pfet Mbp pfet_01v8_lvt {D pm G pcas S vdd B vdd} {W 1.2 L 1 nf 1} "triode, sets the sources' VSD"
 pfet Mbpc pfet_01v8_lvt {D pcas G pcas S pm B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
 
 # NMOS cascode gate, a fixed VDS above vss
-pfet Mbn pfet_01v8_lvt {D nm G pb S vdd B vdd} {W 3 L 1 nf 1} "half of Mpd"
-pfet Mbnc pfet_01v8_lvt {D ncas G pcas S nm B vdd} {W 3.2 L 0.5 nf 1} "half of Mpdc"
-nfet Mncas nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 1 L 6 nf 1} "VGS of Mdownc plus Mdown's VDS"
+pfet Mbn pfet_01v8_lvt {D nm G pcas S vdd B vdd} {W 0.55 L 1 nf 1} "half of Mbp, so ncas never waits for pb"
+pfet Mbnc pfet_01v8_lvt {D ncas G pcas S nm B vdd} {W 3.2 L 0.5 nf 1} "half of Mbpc"
+nfet Mncas nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 1 L 8 nf 1} "VGS of Mdownc plus Mdown's VDS"
 
 # wiring
 mim Cwm {c0 sm c1 vss} {W 1.45 L 1.45 MF 1} "wire load estimate"
