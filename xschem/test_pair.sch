@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Moff lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Moff lab=vss}
 T {tail off outside test mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mtail
-W=240
+W=204
 L=0.5
 nf=120
 model=nfet_01v8_lvt
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l3_Mb lab=ts}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mb lab=vss}
 T {quarter density, compresses before stage b} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=Mref
-W=60
+W=51
 L=0.5
 nf=30
 model=nfet_01v8_lvt
@@ -143,7 +143,7 @@ C {lab_pin.sym} 500 490 0 0 {name=l3_Msourcec lab=so}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Msourcec lab=vdd}
 T {as Mfoldy, the same delay as stage b} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=Msink
-W=120
+W=102
 L=0.5
 nf=60
 model=nfet_01v8_lvt
@@ -163,8 +163,8 @@ C {lab_pin.sym} 1440 550 0 0 {name=l2_Rsink lab=vss}
 C {lab_pin.sym} 1420 520 0 1 {name=l3_Rsink lab=vss}
 T {as Rtail, scaled} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=Cpad
-W=4
-L=4
+W=8.7
+L=8.7
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -172,9 +172,9 @@ C {lab_pin.sym} 1920 490 0 0 {name=l1_Cpad lab=v2}
 C {lab_pin.sym} 1920 550 0 0 {name=l2_Cpad lab=cn}
 T {sized by simulation, matches the count to f0, see the failure notes} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mpad
-W=4
+W=8
 L=0.15
-nf=2
+nf=4
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l1_Mpad lab=cn}

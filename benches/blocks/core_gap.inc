@@ -1,7 +1,11 @@
 * core alone: normal-mode -90 degree point against the test-mode oscillation
 .include ../../build/core.spice
 Vdd vdd 0 {supply}
+* The DAC's output cannot rise above vdd; the clamp stands in for that while
+* vin sits at 0 V and the replica device is off.
 Ib vdd ibias {ibias}
+Dclamp ibias vdd dclamp
+.model dclamp d(is=1e-15 n=1)
 Vcm_source cms 0 {supply/2}
 Rcm cms vcm 100k
 * The normal-mode -90 degree point needs the input at mid-supply; the count then
