@@ -14,7 +14,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=24.2
+W=23.9
 L=0.5
 nf=14
 model=nfet_01v8_lvt
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=4.84
+W=4.78
 L=0.5
 nf=2
 model=nfet_01v8_lvt
@@ -246,9 +246,9 @@ C {lab_pin.sym} 1920 1010 0 0 {name=l1_Cwire2 lab=v2}
 C {lab_pin.sym} 1920 1070 0 0 {name=l2_Cwire2 lab=vss}
 T {wire load estimate} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mvin_n
-W=10
+W=4
 L=0.15
-nf=2
+nf=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l1_Mvin_n lab=vi}
@@ -257,9 +257,9 @@ C {lab_pin.sym} 20 1330 0 0 {name=l3_Mvin_n lab=vin}
 C {lab_pin.sym} 20 1300 0 0 {name=l4_Mvin_n lab=vss}
 T {off at VGS 0 with vin at 0 V} -60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mvin_p
-W=20
+W=40
 L=0.35
-nf=4
+nf=8
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 1330 0 0 {name=l1_Mvin_p lab=vi}

@@ -1,7 +1,7 @@
-* core block bench: AC f0, noise, HD3, supply current and test-mode oscillation
+* core block bench at tt, 27 C: AC f0, noise, HD3, supply current and test-mode oscillation
 
 * corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8 ibias=12.16u vin_dc=0.9
 
@@ -10,6 +10,9 @@
 * supply, bias and common mode as the bias block gives them
 Vdd vdd 0 {supply}
 Ib vdd ibias {ibias}
+* the DAC's output stops at vdd
+Dclamp ibias vdd dclamp
+.model dclamp d(is=1e-15 n=1)
 Vcm_source cms 0 0.9
 Rcm cms vcm 100k
 

@@ -1,16 +1,17 @@
-* ota_stage block bench: Gm, stage gain, mirror pole and HD3 of one transconductor
+* ota_stage block bench at tt, 27 C: Gm, stage gain, output delay and HD3 of one transconductor
 
 * corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8 ibias=12.16u cm=0.9 amp=35m
 
 .include ../../build/ota_stage.spice
 
-* supply and bias, the core's reference diode
+* supply and bias, the core's reference diode and its replica device
 Vdd vdd 0 {supply}
 Ib vdd nbias {ibias}
-XMdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.9 nf=2 ad=0.7105 as=1.421 pd=5.48 ps=10.96
+XMdiode rd nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=24.2 nf=14 ad=3.509 as=3.76 pd=30.22 ps=32.38
+XMrep nbias cm rd 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.84 nf=2 ad=0.702 as=1.404 pd=5.42 ps=10.84
 
 * differential input around the common mode, output held at the common mode
 Vcm cm 0 {cm}
@@ -36,15 +37,12 @@ meas dc go_stage find conductance at=0.9
 let stage_gain = dc1.gm_stage/go_stage
 print stage_gain
 
-* mirror delay: phase of the output current and of the diode node at 20 MHz
+* output delay: phase of the output current at 20 MHz
 ac dec 20 1e6 1e10
 let gph = cph(i(Vout))
-let xph = cph(v(xstage.x)) - pi
 meas ac phase_out find gph at=20e6
-meas ac phase_x find xph at=20e6
 let fp_effective = -20e6/phase_out
-let fp_mirror = -20e6/phase_x
-print fp_effective fp_mirror
+print fp_effective
 
 * HD3 of the output current, differential sine of peak amp
 tran 2n 3u 1u 2n
