@@ -34,7 +34,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l1_Mrep lab=ibias}
 C {lab_pin.sym} 460 0 0 1 {name=l2_Mrep lab=vrep}
 C {lab_pin.sym} 500 30 0 0 {name=l3_Mrep lab=rd}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Mrep lab=vss}
-T {M1's density, holds Mdiode at the tails' VDS} 420 60 0 0 0.2 0.2 {}
+T {denser than M1, tail currents hold over the input common mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=Rrep
 W=0.35
 L=100
@@ -255,7 +255,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l1_Mvin_n lab=vi}
 C {lab_pin.sym} -20 1300 0 1 {name=l2_Mvin_n lab=en_b}
 C {lab_pin.sym} 20 1330 0 0 {name=l3_Mvin_n lab=vin}
 C {lab_pin.sym} 20 1300 0 0 {name=l4_Mvin_n lab=vss}
-T {off at VGS 0 with vin at 0 V} -60 1360 0 0 0.2 0.2 {}
+T {off at VGS 0 with vin at 0 V, small since its gate is vdd} -60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mvin_p
 W=40
 L=0.35
@@ -266,7 +266,7 @@ C {lab_pin.sym} 500 1330 0 0 {name=l1_Mvin_p lab=vi}
 C {lab_pin.sym} 460 1300 0 1 {name=l2_Mvin_p lab=en}
 C {lab_pin.sym} 500 1270 0 0 {name=l3_Mvin_p lab=vin}
 C {lab_pin.sym} 500 1300 0 0 {name=l4_Mvin_p lab=vdd}
-T {Ron below 500 Ohm at slow} 420 1360 0 0 0.2 0.2 {}
+T {carries the gate, Ron holds over the supply} 420 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=Mvcm_n
 W=1
 L=0.5

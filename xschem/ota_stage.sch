@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1_Mtail lab=sm}
 C {lab_pin.sym} -20 0 0 1 {name=l2_Mtail lab=nbias}
 C {lab_pin.sym} 20 30 0 0 {name=l3_Mtail lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mtail lab=vss}
-T {Vdsat 0.08 V, keeps 0.1 V of margin at slow} -60 60 0 0 0.2 0.2 {}
+T {Vdsat 0.06 V, room under a 0.85 V input} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mtailx
 W=25.5
 L=0.5
@@ -46,7 +46,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_M1 lab=xm}
 C {lab_pin.sym} 940 0 0 1 {name=l2_M1 lab=inp}
 C {lab_pin.sym} 980 30 0 0 {name=l3_M1 lab=sm}
 C {lab_pin.sym} 980 0 0 0 {name=l4_M1 lab=vss}
-T {IC about 4 at code 36} 900 60 0 0 0.2 0.2 {}
+T {IC about 3 at code 36} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M2
 W=12
 L=0.5
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l1_M2 lab=ym}
 C {lab_pin.sym} 1420 0 0 1 {name=l2_M2 lab=inn}
 C {lab_pin.sym} 1460 30 0 0 {name=l3_M2 lab=sm}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_M2 lab=vss}
-T {IC about 4 at code 36} 1380 60 0 0 0.2 0.2 {}
+T {IC about 3 at code 36} 1380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=M3
 W=10
 L=0.5
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1460 290 0 0 {name=l1_Mgs lab=nc}
 C {lab_pin.sym} 1420 260 0 1 {name=l2_Mgs lab=pb}
 C {lab_pin.sym} 1460 230 0 0 {name=l3_Mgs lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_Mgs lab=vdd}
-T {12 uA for the followers, saturated at 1.71 V} 1380 320 0 0 0.2 0.2 {}
+T {the followers' current, as Mpd} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 260 0 0 {name=Mcmp
 W=2
 L=0.5
@@ -145,7 +145,7 @@ C {lab_pin.sym} 500 550 0 0 {name=l1_Mloadx lab=x}
 C {lab_pin.sym} 460 520 0 1 {name=l2_Mloadx lab=pb}
 C {lab_pin.sym} 500 490 0 0 {name=l3_Mloadx lab=vdd}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Mloadx lab=vdd}
-T {twice the side current, low gm for noise} 420 580 0 0 0.2 0.2 {}
+T {2.4 times the side current, low gm for noise} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 520 0 0 {name=Mloady
 W=60
 L=1
@@ -156,7 +156,7 @@ C {lab_pin.sym} 980 550 0 0 {name=l1_Mloady lab=y}
 C {lab_pin.sym} 940 520 0 1 {name=l2_Mloady lab=pb}
 C {lab_pin.sym} 980 490 0 0 {name=l3_Mloady lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l4_Mloady lab=vdd}
-T {twice the side current, low gm for noise} 900 580 0 0 0.2 0.2 {}
+T {2.4 times the side current, low gm for noise} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 520 0 0 {name=Mfoldx
 W=32
 L=0.5
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1460 550 0 0 {name=l1_Mfoldx lab=nd}
 C {lab_pin.sym} 1420 520 0 1 {name=l2_Mfoldx lab=pcas}
 C {lab_pin.sym} 1460 490 0 0 {name=l3_Mfoldx lab=x}
 C {lab_pin.sym} 1460 520 0 0 {name=l4_Mfoldx lab=vdd}
-T {short, its source node sets the stage delay} 1380 580 0 0 0.2 0.2 {}
+T {L 0.5 against DIBL, its source node sets the stage delay} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 520 0 0 {name=Mfoldy
 W=32
 L=0.5
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1940 550 0 0 {name=l1_Mfoldy lab=out}
 C {lab_pin.sym} 1900 520 0 1 {name=l2_Mfoldy lab=pcas}
 C {lab_pin.sym} 1940 490 0 0 {name=l3_Mfoldy lab=y}
 C {lab_pin.sym} 1940 520 0 0 {name=l4_Mfoldy lab=vdd}
-T {short, its source node sets the stage delay} 1860 580 0 0 0.2 0.2 {}
+T {L 0.5 against DIBL, its source node sets the stage delay} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=Mnd
 W=6
 L=1
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l1_Mnd lab=nds}
 C {lab_pin.sym} -20 780 0 1 {name=l2_Mnd lab=nd}
 C {lab_pin.sym} 20 810 0 0 {name=l3_Mnd lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l4_Mnd lab=vss}
-T {Vdsat 0.2 V, low gm for noise} -60 840 0 0 0.2 0.2 {}
+T {Vdsat 0.25 V, low gm for noise} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 780 0 0 {name=Mndc
 W=12
 L=0.5
@@ -200,7 +200,7 @@ C {lab_pin.sym} 500 750 0 0 {name=l1_Mndc lab=nd}
 C {lab_pin.sym} 460 780 0 1 {name=l2_Mndc lab=ncas}
 C {lab_pin.sym} 500 810 0 0 {name=l3_Mndc lab=nds}
 C {lab_pin.sym} 500 780 0 0 {name=l4_Mndc lab=vss}
-T {holds Mnd at the VDS of Mdown} 420 840 0 0 0.2 0.2 {}
+T {L 0.5, holds Mnd at the VDS of Mdown} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 780 0 0 {name=Mdown
 W=6
 L=1
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1460 750 0 0 {name=l1_Mdownc lab=out}
 C {lab_pin.sym} 1420 780 0 1 {name=l2_Mdownc lab=ncas}
 C {lab_pin.sym} 1460 810 0 0 {name=l3_Mdownc lab=dn}
 C {lab_pin.sym} 1460 780 0 0 {name=l4_Mdownc lab=vss}
-T {copy of Mndc} 1380 840 0 0 0.2 0.2 {}
+T {copy of Mndc, the ratio holds as out moves} 1380 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 780 0 0 {name=Mpbn
 W=19
 L=2

@@ -46,7 +46,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_Mtail lab=ts}
 C {lab_pin.sym} 940 0 0 1 {name=l2_Mtail lab=tbias}
 C {lab_pin.sym} 980 30 0 0 {name=l3_Mtail lab=tr}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mtail lab=vss}
-T {gn above gm2 by the losses and mismatch, 150 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
+T {gn above gm2 by the losses, 50 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rtail
 W=2.85
 L=1.25

@@ -10,7 +10,7 @@ pin vss inout
 
 # bias
 nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 23.9 L 0.5 nf 14} "reference for every tail, f0 20.0 MHz at tt"
-nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.78 L 0.5 nf 2} "M1's density, holds Mdiode at the tails' VDS"
+nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.78 L 0.5 nf 2} "denser than M1, tail currents hold over the input common mode"
 rhp Rrep {P vi M vrep B vss} {W 0.35 L 100} "DC of vi, the input common mode, which the core cannot pull"
 mim Crep {c0 vrep c1 vss} {W 20 L 20 MF 1} "350 kHz with Rrep"
 
@@ -42,8 +42,8 @@ mim Cwire1 {c0 v1 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
 mim Cwire2 {c0 v2 c1 vss} {W 2.1 L 2.1 MF 1} "wire load estimate"
 
 # input gates
-nfet Mvin_n nfet_01v8_lvt {D vi G en_b S vin B vss} {W 4 L 0.15 nf 1} "off at VGS 0 with vin at 0 V"
-pfet Mvin_p pfet_01v8_lvt {D vi G en S vin B vdd} {W 40 L 0.35 nf 8} "Ron below 500 Ohm at slow"
+nfet Mvin_n nfet_01v8_lvt {D vi G en_b S vin B vss} {W 4 L 0.15 nf 1} "off at VGS 0 with vin at 0 V, small since its gate is vdd"
+pfet Mvin_p pfet_01v8_lvt {D vi G en S vin B vdd} {W 40 L 0.35 nf 8} "carries the gate, Ron holds over the supply"
 nfet Mvcm_n nfet_01v8 {D vi G en S vcm B vss} {W 1 L 0.5 nf 1} "standard VT, off with vi at 0 V in normal mode"
 pfet Mvcm_p pfet_01v8_lvt {D vi G en_b S vcm B vdd} {W 2 L 0.35 nf 1} "vcm is static, VSG 0.9 V passes it at slow"
 

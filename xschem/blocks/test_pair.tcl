@@ -12,7 +12,7 @@ pin vss inout
 # tail, switched by en
 nfet Mon nfet_01v8 {D tbias G en S nbias B vss} {W 1 L 0.15 nf 1} "gate switch, no DC"
 nfet Moff nfet_01v8 {D tbias G en_b S vss B vss} {W 1 L 0.15 nf 1} "tail off outside test mode"
-nfet Mtail nfet_01v8_lvt {D ts G tbias S tr B vss} {W 204 L 0.5 nf 120} "gn above gm2 by the losses and mismatch, 150 mVpp at the nominal code (tt)"
+nfet Mtail nfet_01v8_lvt {D ts G tbias S tr B vss} {W 204 L 0.5 nf 120} "gn above gm2 by the losses, 50 mVpp at the nominal code (tt)"
 rhp Rtail {P tr M vss B vss} {W 2.85 L 1.25} "light bend, amplitude grows with the code"
 
 # pair
