@@ -14,7 +14,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=23.9
+W=23.3
 L=0.5
 nf=14
 model=nfet_01v8_lvt
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=4.78
+W=4.66
 L=0.5
 nf=2
 model=nfet_01v8_lvt

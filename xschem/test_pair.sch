@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Moff lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Moff lab=vss}
 T {tail off outside test mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mtail
-W=204
+W=223.2
 L=0.5
 nf=120
 model=nfet_01v8_lvt
@@ -46,7 +46,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_Mtail lab=ts}
 C {lab_pin.sym} 940 0 0 1 {name=l2_Mtail lab=tbias}
 C {lab_pin.sym} 980 30 0 0 {name=l3_Mtail lab=tr}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mtail lab=vss}
-T {gn above gm2 by the losses, 50 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
+T {starts at slow, -40 C, 1.71 V; 150 mVpp at the nominal code (tt)} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rtail
 W=2.85
 L=1.25
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l3_Mb lab=ts}
 C {lab_pin.sym} 20 260 0 0 {name=l4_Mb lab=vss}
 T {quarter density, compresses before stage b} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 260 0 0 {name=Mref
-W=51
+W=55.8
 L=0.5
 nf=30
 model=nfet_01v8_lvt
@@ -143,7 +143,7 @@ C {lab_pin.sym} 500 490 0 0 {name=l3_Msourcec lab=so}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Msourcec lab=vdd}
 T {as Mfoldy, the same delay as stage b} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=Msink
-W=102
+W=111.6
 L=0.5
 nf=60
 model=nfet_01v8_lvt
@@ -163,8 +163,8 @@ C {lab_pin.sym} 1440 550 0 0 {name=l2_Rsink lab=vss}
 C {lab_pin.sym} 1420 520 0 1 {name=l3_Rsink lab=vss}
 T {as Rtail, scaled} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=Cpad
-W=8.7
-L=8.7
+W=10.5
+L=10.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}

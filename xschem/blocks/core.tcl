@@ -9,8 +9,8 @@ pin vdd inout
 pin vss inout
 
 # bias
-nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 23.9 L 0.5 nf 14} "reference for every tail, f0 20.0 MHz at tt"
-nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.78 L 0.5 nf 2} "denser than M1, tail currents hold over the input common mode"
+nfet Mdiode nfet_01v8_lvt {D rd G ibias S vss B vss} {W 23.3 L 0.5 nf 14} "reference for every tail, f0 20.0 MHz at tt"
+nfet Mrep nfet_01v8_lvt {D ibias G vrep S rd B vss} {W 4.66 L 0.5 nf 2} "denser than M1, tail currents hold over the input common mode"
 rhp Rrep {P vi M vrep B vss} {W 0.35 L 100} "DC of vi, the input common mode, which the core cannot pull"
 mim Crep {c0 vrep c1 vss} {W 20 L 20 MF 1} "350 kHz with Rrep"
 
