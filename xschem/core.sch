@@ -14,7 +14,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=v2}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode
-W=24.2
+W=23.3
 L=0.5
 nf=14
 model=nfet_01v8_lvt
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode lab=vss}
 T {reference for every tail, f0 20.0 MHz at tt} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mrep
-W=4.84
+W=4.66
 L=0.5
 nf=2
 model=nfet_01v8_lvt
@@ -34,7 +34,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l1_Mrep lab=ibias}
 C {lab_pin.sym} 460 0 0 1 {name=l2_Mrep lab=vrep}
 C {lab_pin.sym} 500 30 0 0 {name=l3_Mrep lab=rd}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Mrep lab=vss}
-T {M1's density, holds Mdiode at the tails' VDS} 420 60 0 0 0.2 0.2 {}
+T {denser than M1, tail currents hold over the input common mode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=Rrep
 W=0.35
 L=100
@@ -228,27 +228,27 @@ C {lab_pin.sym} 960 1010 0 0 {name=l1_Cvcm_3 lab=vcm}
 C {lab_pin.sym} 960 1070 0 0 {name=l2_Cvcm_3 lab=vss}
 T {vcm decoupling, holds vi in test mode} 900 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mvin_n
-W=10
+W=4
 L=0.15
-nf=2
+nf=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 1010 0 0 {name=l1_Mvin_n lab=vi}
 C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mvin_n lab=en_b}
 C {lab_pin.sym} 1460 1070 0 0 {name=l3_Mvin_n lab=vin}
 C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mvin_n lab=vss}
-T {off at VGS 0 with vin at 0 V} 1380 1100 0 0 0.2 0.2 {}
+T {off at VGS 0 with vin at 0 V, small since its gate is vdd} 1380 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mvin_p
-W=20
+W=40
 L=0.35
-nf=4
+nf=8
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 1070 0 0 {name=l1_Mvin_p lab=vi}
 C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mvin_p lab=en}
 C {lab_pin.sym} 1940 1010 0 0 {name=l3_Mvin_p lab=vin}
 C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mvin_p lab=vdd}
-T {Ron below 500 Ohm at slow} 1860 1100 0 0 0.2 0.2 {}
+T {carries the gate, Ron holds over the supply} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mvcm_n
 W=1
 L=0.5
