@@ -19,3 +19,18 @@ Only code 36 meets the target. The gap rises by about 4% from code 20 to code 52
 3. Less degeneration (0.5, 0.7 and 0.8 of the lengths, tail at 0.7 to 0.84): code 20 no longer starts in any of them, while code 52 runs at 97 to 146 mVpp and -2.7 to -5.0%.
 
 The balance between code 20 and code 52 is a narrow ridge in these two knobs, and no point on it met +-0.6% at both ends. A test pair whose gn follows I^0.6 (a pair in moderate inversion like the stage's, with its own limiter for the amplitude) is the next thing to try.
+
+## Whole-circuit counts at the nominal code
+
+The osc bench (`signoff sim signoff/biquad.toml osc --corner X --samples 0`) counts at code 36 at each corner's own temperature and supply. With the tail at 0.85 (commit d6a08df, Cpad 150 fF) the count read +0.53% at tt and -2.91% at fast, and slow (-40 C, 1.71 V) did not start, so done never came. The same knob then traded slow against tt and fast:
+
+| Tail | Rtail | slow | tt | fast |
+|---|---|---|---|---|
+| 0.85 | 1.25 um | no oscillation | +0.53% | -2.91% |
+| 0.87 | 1.25 um | no oscillation | not run | not run |
+| 0.90 | 1.25 um | not settled by 8 us | not run | not run |
+| 0.93 | 1.25 um | +0.81% (33 mVpp) | -3.55% (150 mVpp) | -11.0% (270 mVpp) |
+| 0.95 | 1.25 um | -0.09% (70 mVpp) | -5.47% (171 mVpp) | -13.9% (294 mVpp) |
+| 1.00 | 1.875 um | no oscillation | not run | not run |
+
+Hot and fast, the reference current is 31% above tt and the weak-inversion pair gains more than the stage, so the amplitude and the error grow. A part that does not start cannot be trimmed, so the tail stays at 0.93, which starts at every corner, and Cpad went to 220 fF to bring tt inside the row (commit 4411548: -1.36% at tt). At that commit the osc bench read +2.51% at slow (29 mVpp) and -8.72% at fast (265 mVpp), with starts of 0.57, 0.36 and 0.27 us at slow, tt and fast. Five mismatch samples at tt (`--samples 5`) all started, within 0.35 to 0.37 us, at 76 to 252 mVpp, and their counts lay from -18.1% to +3.2% of their own -90 degree points.

@@ -13,6 +13,9 @@ We measured the stages' share with the core alone, the bias current held at 12.1
 | fcd7ae1 | tt | -0.30% | +0.20% | -0.10% | +0.07% |
 | fcd7ae1 | ss | -0.37% | +0.26% | -0.07% | +0.05% |
 | fcd7ae1 | ff | -0.26% | +0.19% | -0.09% | +0.08% |
+| 4411548 | tt | -0.30% | +0.20% | -0.11% | +0.08% |
+| 4411548 | ss | -0.38% | +0.26% | -0.08% | +0.05% |
+| 4411548 | ff | -0.26% | +0.19% | -0.10% | +0.08% |
 
 The first cut moved 3.8% over the supply at tt. The common-mode term now meets its +-0.2% at every corner. The supply term meets +-0.3% at tt and fast and misses at slow, where 1.71 V takes f0 0.37% down.
 
@@ -24,4 +27,4 @@ The first cut moved 3.8% over the supply at tt. The common-mode term now meets i
 
 What is left at slow is mostly the fold cascode's gm at the low end of the supply, where its VSD margin is about 0.1 V. Moving the loads' VSD (Mbp W 0.9 to 1.35 um) moved the figure by less than 0.05% at slow.
 
-The whole circuit, with the reference and DAC of commit fcd7ae1, moved -0.92% and +0.69% at tt (`signoff sim signoff/biquad.toml ac --corner tt --samples 0 --at vdd=1.71,1.8,1.89`), -1.27% and +1.00% at slow and -1.64% and +0.81% at fast. The reference's iref alone moves -0.66% and +0.49% at tt.
+The whole circuit on commit 4411548, with the reference and DAC as they stand on this branch, moved -0.92% and +0.69% at tt (`signoff sim signoff/biquad.toml ac --corner tt --samples 0 --at vdd=1.71,1.8,1.89`), -1.27% and +0.99% at slow and -1.64% and +0.82% at fast. The reference's iref alone moves -0.66% and +0.49% at tt.
