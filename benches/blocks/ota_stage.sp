@@ -10,8 +10,8 @@
 * supply and bias, the core's reference diode and its replica device
 Vdd vdd 0 {supply}
 Ib vdd nbias {ibias}
-XMdiode rd nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=23.9 nf=14 ad=3.466 as=3.713 pd=29.9 ps=32.04
-XMrep nbias cm rd 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.78 nf=2 ad=0.693 as=1.386 pd=5.36 ps=10.72
+XMdiode rd nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=23.3 nf=14 ad=3.379 as=3.62 pd=29.23 ps=31.3
+XMrep nbias cm rd 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.66 nf=2 ad=0.676 as=1.351 pd=5.24 ps=10.48
 
 * differential input around the common mode, output held at the common mode
 Vcm cm 0 {cm}

@@ -1,11 +1,11 @@
 # Stage output delay still below 1.5 GHz
 
-The effective pole of a stage's output current (fp_effective in the ota_stage block bench, the phase of the output current at 20 MHz) has to reach 1.5 GHz at every corner. The folded cascode has fewer nodes in the signal path than the first cut's two mirrors in series, but its fold nodes (x, y) carry the loads' drains, the input cascodes' drains and the fold cascodes' sources, and the fold cascodes are PMOS devices with little fT. Figures at 12.16 uA of bias current from the ota_stage block bench (stage as in commit fcd7ae1, the bench's diode at the core's 23.9 um) (the process corner by the .lib line, the temperature by .temp, one run each):
+The effective pole of a stage's output current (fp_effective in the ota_stage block bench, the phase of the output current at 20 MHz) has to reach 1.5 GHz at every corner. The folded cascode has fewer nodes in the signal path than the first cut's two mirrors in series, but its fold nodes (x, y) carry the loads' drains, the input cascodes' drains and the fold cascodes' sources, and the fold cascodes are PMOS devices with little fT. Figures at 12.16 uA of bias current from the ota_stage block bench (stage as in commit 4411548, the bench's diode at the core's 23.3 um) (the process corner by the .lib line, the temperature by .temp, one run each):
 
 | Corner | fp_effective |
 |---|---|
 | tt, 27 C | 0.57 GHz |
-| tt, -40 C | 0.75 GHz |
+| tt, -40 C | 0.76 GHz |
 | tt, 85 C | 0.47 GHz |
 | ss, 27 C | 0.60 GHz |
 | ff, 27 C | 0.54 GHz |
