@@ -7,9 +7,9 @@ pin vdd inout
 pin vss inout
 
 # Rset and the temperature share, tuned together
-set rset_length 59
+set rset_length 38
 set segments 5
-set segment_length 118
+set segment_length 180
 
 # beta multiplier
 # M1 and M2 are columns of L 0.5 devices in series, which keep the short device's
@@ -44,11 +44,15 @@ pfet Mp2c pfet_01v8_lvt {D b G pcas S p2 B vdd} {W 8 L 1 nf 2} "as Mp1c"
 rhp Rset {P rs M vss B vss} [list W 1.41 L $rset_length] "retune L for f0"
 
 # temperature share, VGS/R
-# Mw draws VGS(Mv)/Rctat out of the Mp2 diode, so every copy of Mp2 carries the
-# constant-gm current plus a share that falls with temperature.
+# Mw takes VGS(Mv)/Rctat through the Mq diode, and Mqo returns that current into the
+# Mp2 diode, so every copy of Mp2 carries the constant-gm current less a share that
+# rises when cold. The folded stage's Gm at a fixed current falls about 20% from -40
+# to 85 C, more than the constant-gm current alone can follow.
 pfet Mvp pfet_01v8_lvt {D v G b S vdd B vdd} {W 6 L 9 nf 1} "a quarter of Mp2, feeds Mv"
 nfet Mv nfet_01v8_lvt {D v G w S vss B vss} {W 4 L 2 nf 1} "its VGS sets the share"
-nfet Mw nfet_01v8_lvt {D b G v S w B vss} {W 4 L 1 nf 1} "follower onto Rctat"
+nfet Mw nfet_01v8_lvt {D q G v S w B vss} {W 4 L 1 nf 1} "follower onto Rctat"
+pfet Mq pfet_01v8_lvt {D q G q S vdd B vdd} {W 6 L 9 nf 1} "share diode, as Mvp"
+pfet Mqo pfet_01v8_lvt {D b G q S vdd B vdd} {W 6 L 9 nf 1} "returns the share into the Mp2 diode"
 set nodes [list w]
 for {set unit 1} {$unit < $segments} {incr unit} {
     lappend nodes rc$unit

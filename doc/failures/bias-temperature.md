@@ -33,3 +33,20 @@ The kit's model gives the res_high_po body tc1 +514 ppm/K and tc2 +1.22 ppm/K²,
 3. Standard-VT Mv, meant to make the share grow at ss and shrink at ff more than the lvt one (Rctat five segments of 110 um, Rset 66 um, uncommitted variant of commit 31f3816): tt -0.18% and -1.49%, slow -1.73% and -0.45%, fast +1.87% and -3.34% (same runs as above at 1.8 V). The corner spread did not change, and the lvt Mv was kept for its headroom.
 
 Still missed: f0 over temperature at slow (-2.68% at -40 C) and fast (-3.09% at 85 C). Closing it needs a stage whose Gm at a fixed current has the same TC at every process corner, after which the share can be retuned from the iref figures above.
+
+## Retune on the folded stage
+
+The second cut's folded stage moved f0 at a fixed code far more with temperature than the stage that the share above was tuned on. With the share of commit 1c92e84 and the folded stage, f0 at code 36 read +9.1% at -40 C and -5.6% at 85 C at tt (`ac --corner tt --samples 0 --at temp=-40,27,85 --at vdd=1.8`, extracted core). The core alone at a fixed 13.97 uA moved +15.5% and -9.7% (`signoff sim signoff/core.toml core --at temp=-40,27,85`), so this stage's Gm at a fixed current falls with temperature and the constant-gm current has to fall further when cold, not less.
+
+Runs of the same ac bench on uncommitted variants of the bias, tt / slow / fast, change of f0 from 27 C at -40 and 85 C:
+
+| Variant | tt | slow | fast |
+|---|---|---|---|
+| no share, Rset 59 um | +3.2%, -2.4% | +2.5%, -2.1% | +3.9%, -2.8% |
+| no share, M1 and M2 columns 32 um wide | +1.6%, -1.9% | +1.0%, -1.5% | +2.4%, -2.2% (iref only 3.5 uA) |
+| no share, columns 64 um, Rset 36 um | +3.2%, -2.4% | +2.4%, -2.0% | +4.1%, -2.9% |
+| share subtracted, Rctat 5 x 200 um, Rset 38 um | +0.8%, -1.2% | -0.5%, -0.5% | +2.1%, -2.1% |
+
+The wider columns helped only through the lower stage current, so the inversion level of the multiplier is no lever here either. The share was turned around: Mw now draws VGS(Mv)/Rctat through a diode (Mq) whose copy (Mqo) returns it into the Mp2 diode, so the copies carry the constant-gm current less a share that rises when cold. With Rctat at five segments of 180 um and Rset at 38 um, f0 at code 36 moves +0.05% and -0.83% at tt, -1.26% and -0.09% at slow, and +1.48% and -1.78% at fast (-40 and 85 C against 27 C, 1.8 V, same bench on the committed netlists). tt is within the +-1.2% target, while slow at -40 C and fast at both ends are not.
+
+The subtracted share raises the spread of iref: sigma(iref) over the ten tt samples is 2.1% (5.61 to 6.06 uA, `signoff sim signoff/biquad.toml ac --corner tt`) against 1.1% with the added share. A larger Mv (W 16 L 8 um) with wider Rctat segments, or Mq and Mqo at the size of Mp2, left it at 2.1%, so neither was kept.
