@@ -21,7 +21,8 @@ set fixture "
 .include $root/benches/common.inc
 vsrc vsig 0 dc {vcm_in} ac 1"
 
-proc spice {name body} {
+# A deck starts as its own ngspice process, so that the runs of one bench can overlap.
+proc spice_start {name body} {
     global dir
     set deck [file join $dir $name.sp]
     set stream [open $deck w]
@@ -29,19 +30,36 @@ proc spice {name body} {
     puts $stream $body
     puts $stream ".end"
     close $stream
+    return [open "|ngspice -b $deck 2>@1" r]
+}
+
+proc spice_finish {name channel} {
+    global dir
+    set text [read $channel]
+    set failed [catch {close $channel}]
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck >& $log}]} {
+    set stream [open $log w]
+    puts -nonewline $stream $text
+    close $stream
+    if {$failed} {
         error "ngspice failed on $name; see $log"
     }
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|already run} $line]} {
             error "ngspice reported '$line' in $name; see $log"
         }
     }
     return $text
+}
+
+# a run that is started and never finished, such as the trim's unused second count
+proc spice_drop {channel} {
+    catch {exec kill {*}[pid $channel]}
+    catch {close $channel}
+}
+
+proc spice {name body} {
+    return [spice_finish $name [spice_start $name $body]]
 }
 
 proc value {text name} {
@@ -53,18 +71,25 @@ proc value {text name} {
 
 # test mode at a code with freq_counter acting; extra lines may change temperature or supply
 # The tester has no analog source, so vin sits at 0 V behind the 1 kOhm.
-proc count_run {name code {extra ""}} {
-    global fixture testmode gate_s dir
+proc count_start {name code {extra ""}} {
+    global fixture testmode dir
     set raw [file join $dir $name.raw]
     set deck [string map [list {$RAW} $raw] $testmode]
-    set text [spice $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$deck"]
+    return [spice_start $name "$fixture\n$extra\n.param code=$code vcm_in=0\n$deck"]
+}
+
+proc count_finish {name channel} {
+    global gate_s dir
+    set raw [file join $dir $name.raw]
+    set text [spice_finish $name $channel]
     set result [dict create]
     foreach figure {iref_ua done_us count duty_pct} {
         dict set result $figure [value $text $figure]
     }
 
-    # test_en rises at 0.5 us; the oscillation is taken as settled from 8 to 9 us
-    if {[catch {exec python3 -m meas.start $raw --node v(xdut.v2) --enable 0.5e-6 --settled 8e-6 9e-6} envelope]} {
+    # test_en rises at 0.5 us; the oscillation is taken as settled from 8 to 10.5 us,
+    # which holds at least 20 cycles down to 8 MHz
+    if {[catch {exec python3 -m meas.start $raw --node v(xdut.v2) --enable 0.5e-6 --settled 8e-6 10.5e-6} envelope]} {
         error "no steady oscillation in $name: $envelope"
     }
     foreach figure {start_us amplitude_mvpp} {
@@ -73,10 +98,23 @@ proc count_run {name code {extra ""}} {
     # A run that settles without oscillating still ends its gate and may count a few
     # start-up edges, so a swing below 20 mVpp fails as well.
     if {[dict get $result amplitude_mvpp] < 20} {
-        error "no steady oscillation in $name: v2 swings [dict get $result amplitude_mvpp] mVpp from 8 to 9 us"
+        error "no steady oscillation in $name: v2 swings [dict get $result amplitude_mvpp] mVpp from 8 to 10.5 us"
     }
     dict set result frequency [expr {[dict get $result count] / (2.0 * $gate_s)}]
     return $result
+}
+
+proc count_run {name code {extra ""}} {
+    return [count_finish $name [count_start $name $code $extra]]
+}
+
+# mismatch samples, from the corner's header
+proc mismatch_sample {} {
+    global env
+    set stream [open $env(SIGNOFF_HEADER)]
+    set header [read $stream]
+    close $stream
+    return [regexp -line {^\.param MC_MM_SWITCH=1\s*$} $header]
 }
 
 # normal-mode response at a code: f0_mhz, f3db_mhz, peaking_db, gain_db; extra lines as in count_run

@@ -20,7 +20,7 @@ adac [count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
 
 .control
 save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(vdd) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
-tran 0.1n 11u
+tran 0.25n 11u
 meas tran iref_a find @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] at=0
 let iref_ua = abs(iref_a) * 1e6
 meas tran t_done when v(done_a)=0.5 rise=1

@@ -13,15 +13,24 @@ proc current {code} {
 }
 
 # counts at the nominal code and at 16 codes to the side of the target
-set counted [count_run count$nominal $nominal $tester_conditions]
+# Both candidates for the second count run beside the first, and the one on the
+# other side of the target is stopped unread.
+set below [expr {$nominal - 16}]
+set above [expr {$nominal + 16}]
+foreach code [list $nominal $below $above] {
+    set running($code) [count_start count$code $code $tester_conditions]
+}
+set counted [count_finish count$nominal $running($nominal)]
 set frequency($nominal) [dict get $counted frequency]
 puts "count_code$nominal = [dict get $counted count]"
 if {$frequency($nominal) < $target} {
-    set second [expr {$nominal + 16}]
+    set second $above
+    spice_drop $running($below)
 } else {
-    set second [expr {$nominal - 16}]
+    set second $below
+    spice_drop $running($above)
 }
-set counted [count_run count$second $second $tester_conditions]
+set counted [count_finish count$second $running($second)]
 set frequency($second) [dict get $counted frequency]
 puts "count_code$second = [dict get $counted count]"
 

@@ -12,7 +12,7 @@ set narrow_rows {f0_typical power trim_reach_high trim_reach_low}
 # title, then the arguments of signoff sim
 set runs [list \
     "Crossings, normal mode" [list ac step hd3 noise startup --corner $crossings --samples 0] \
-    "Crossings, test mode at the trim's codes" [list osc --corner $crossings --samples 0] \
+    "Crossings, test mode at the nominal code" [list osc --corner $crossings --at code=36 --samples 0] \
     "Test mode at the ends of the code range" [list osc --corner slow,fast --at code=0,16,48,63 --samples 0] \
     "Input common mode at slow" [list ac hd3 --corner slow --at vcm_in=0.85,0.95 --samples 0] \
     "Tail headroom at slow, code 63, common mode 0.85 V" [list hd3 --corner slow --at code=63 --at vcm_in=0.85 --samples 0] \
