@@ -12,4 +12,4 @@ The amplitude is the cause. The quarter-density test pair's negative conductance
 
 At slow, code 20 oscillates near 11 MHz, which gave only 9 cycles in the 1 us window in which the bench takes the settled amplitude. That window is now 8 to 10.5 us, which holds 20 cycles down to 8 MHz.
 
-The extracted core has one device for every finger (753 transistor and capacitor instances against about 100 in the schematic), so one count took about 17 minutes of CPU at 0.1 ns steps. The count runs now take 0.25 ns steps, which gave the same count (236 at tt, code 36) in a third of the time, and the counts of one bench run side by side.
+The extracted core has one device for every finger (753 transistor and capacitor instances against about 100 in the schematic), so one count took about 17 minutes of CPU at 0.1 ns steps. The count runs now take 0.25 ns steps, which gave the same count (236 at tt, code 36) in 9 minutes of CPU against more than 20 at 0.1 ns (both on a loaded machine, so the ratio is rough), and the counts of one bench run side by side.
