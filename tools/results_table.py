@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Print the README's results table from a signoff run.
 
-Reads the locked rows (signoff/biquad.limits.toml) and the values that
-`signoff run signoff/biquad.toml` wrote to build/signoff/biquad/spec/values.csv,
-and prints one Markdown row per specification row: its limit, the figure at
-tt, slow and fast (or the worst mismatch sample), and whether it is met.
-A row with no value is printed as not built yet.
+Reads the locked rows (signoff/biquad.limits.toml), our own rows (signoff/biquad.toml)
+and the values that `signoff run signoff/biquad.toml` wrote to
+build/signoff/biquad/spec/values.csv, and prints one Markdown row per row: its limit,
+the figure at tt, slow and fast (a range where a bench prints several, or the worst
+mismatch sample), and whether it is met. A row with no value is printed as not built yet.
 
-Usage: python3 tools/results_table.py [values.csv] [limits.toml]
+Usage: python3 tools/results_table.py [values.csv] [rows.toml ...]
 """
 import csv
 import sys
@@ -33,9 +33,17 @@ def limit_text(spec):
     return f"{text} {unit}".strip()
 
 
-def main(values_path, limits_path):
-    with open(limits_path, "rb") as f:
-        specs = tomllib.load(f)["spec"]
+def cell_text(values):
+    if len(values) == 1:
+        return figure(values[0])
+    return f"{figure(min(values))} to {figure(max(values))}"
+
+
+def main(values_path, spec_paths):
+    specs = []
+    for path in spec_paths:
+        with open(path, "rb") as f:
+            specs += tomllib.load(f).get("spec", [])
     values = {}
     with open(values_path, newline="") as f:
         for row in csv.DictReader(f):
@@ -44,18 +52,19 @@ def main(values_path, limits_path):
             if "sample" in where:
                 entry["samples"].append(value)
             else:
-                entry[where] = value
+                entry.setdefault(where, []).append(value)
     print("| Row | Limit | tt | slow | fast | Status |")
     print("|---|---|---|---|---|---|")
     for spec in specs:
         lo, hi = spec.get("min"), spec.get("max")
         entry = values.get(spec["name"], {"samples": []})
-        measured = [entry[c] for c in CORNERS if c in entry] + entry["samples"]
+        measured = [x for c in CORNERS for x in entry.get(c, [])] + entry["samples"]
         if entry["samples"]:
             worst = max(entry["samples"], key=abs)
-            cells = [f"{figure(worst)}, worst of {len(entry['samples'])} samples", "", ""]
+            where = ", ".join(spec.get("corners", ["tt"]))
+            cells = [f"{figure(worst)}, worst of {len(entry['samples'])} samples at {where}", "", ""]
         else:
-            cells = [figure(entry[c]) if c in entry else "" for c in CORNERS]
+            cells = [cell_text(entry[c]) if c in entry else "" for c in CORNERS]
         if not measured:
             status = "not built yet"
         elif lo is None and hi is None:
@@ -72,4 +81,4 @@ def main(values_path, limits_path):
 if __name__ == "__main__":
     args = sys.argv[1:]
     main(args[0] if args else "build/signoff/biquad/spec/values.csv",
-         args[1] if len(args) > 1 else "signoff/biquad.limits.toml")
+         args[1:] if len(args) > 1 else ["signoff/biquad.limits.toml", "signoff/biquad.toml"])
