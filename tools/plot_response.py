@@ -2,7 +2,7 @@
 """Plot the datasheet's frequency response from a signoff run.
 
 Reads the ac bench's raw files (nominal code) and the trim bench's AC raw file
-(trimmed code) for tt, slow and fast from build/signoff/biquad/spec, and writes
+(trimmed code, at the tester's 27 C and 1.8 V) for tt, slow and fast from build/signoff/biquad/spec, and writes
 the gain from vin to vout against frequency to doc/img/ac_response.png.
 The PNG is generated: rerun this after `signoff run signoff/biquad.toml`.
 
@@ -31,10 +31,11 @@ def response(path):
 
 
 def trimmed_raw(run, corner):
-    found = sorted(glob.glob(os.path.join(run, "trim", corner, "ac[0-9]*.raw")))
+    """The trim run's response at the chosen code, at the tester's 27 C and 1.8 V."""
+    found = sorted(glob.glob(os.path.join(run, "trim", corner, "ac[0-9]*_t27_v1.8.raw")))
     if len(found) != 1:
-        raise SystemExit(f"expected one AC raw file of the trim run at {corner}, found {len(found)}")
-    code = os.path.basename(found[0])[2:-4]
+        raise SystemExit(f"expected one AC raw file of the trim run at {corner}, 27 C and 1.8 V, found {len(found)}")
+    code = os.path.basename(found[0])[2:].split("_")[0]
     return found[0], code
 
 
@@ -47,14 +48,14 @@ def main(run, output):
         path, code = trimmed_raw(run, corner)
         frequency, gain = response(path)
         ax.semilogx(frequency / 1e6, gain, color=colour, linewidth=1.5,
-                    label=f"{corner}, trimmed code {code}")
+                    label=f"{corner} process, trimmed code {code}, 27 C, 1.8 V")
     ax.set_xlim(1, 200)
     ax.set_ylim(-50, 5)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("gain vin to vout (dB)")
     ax.grid(True, which="both", linewidth=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("dhole-biquad, schematic with estimated wire loads, 1 pF load", fontsize=9)
+    ax.set_title("dhole-biquad, extracted core, 1 pF load", fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(output), exist_ok=True)
     fig.savefig(output)
