@@ -11,20 +11,10 @@ op
 let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 print iref_ua
 save v(vout) @m.xdut.xfol.xmsink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfol.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xa.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xa.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xb.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xb.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 0.1n 1.4u 0 0.1n
 let margin = @m.xdut.xfol.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfol.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran least_margin min margin from=0.6u to=1.4u
 let follower_margin_mv = least_margin * 1000
 print follower_margin_mv
-
-* the stage tails' room, for the headroom runs at slow
-let tail_a = @m.xdut.xcore.xa.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xa.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail_b = @m.xdut.xcore.xb.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xb.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-meas tran least_tail_a min tail_a from=0.6u to=1.4u
-meas tran least_tail_b min tail_b from=0.6u to=1.4u
-let tail_margin_mv = 1000 * min(least_tail_a, least_tail_b)
-print tail_margin_mv
 write hd3.raw v(vout)
 .endc

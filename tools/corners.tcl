@@ -15,7 +15,7 @@ set runs [list \
     "Crossings, test mode at the nominal code" [list osc --corner $crossings --at code=36 --samples 0] \
     "Test mode at the ends of the code range" [list osc --corner slow,fast --at code=0,16,48,63 --samples 0] \
     "Input common mode at slow" [list ac hd3 --corner slow --at vcm_in=0.85,0.95 --samples 0] \
-    "Tail headroom at slow, code 63, common mode 0.85 V" [list hd3 --corner slow --at code=63 --at vcm_in=0.85 --samples 0] \
+    "Tail headroom at slow, code 63, common mode 0.85 V (schematic core)" [list headroom --corner slow --at code=63 --at vcm_in=0.85 --samples 0 --schematic] \
     "Bias and DAC alone over supply and temperature" [list biasdac --corner tt,slow,fast --at vdd=1.71,1.8,1.89 --at temp=-40,27,85] \
 ]
 
