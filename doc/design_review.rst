@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. Figures in the last column come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. A run that belongs to closing the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) is listed as not run yet, and stands on the open list as ``corner_closing_runs``.
+The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. The first two tables describe the first cut, and their figures come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. The second round, at the end, covers the second cut and names its own runs. The runs that close the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) are made by ``make corners`` and kept in doc/corners.md.
 
 Findings on the plan
 --------------------
@@ -102,7 +102,59 @@ A second reading worked six more cases through the plan. Each held, and each is 
      - The raw gate is synchronised separately for each counter, on that counter's own edge.
      - Built in freq_counter. The clock-phase sweep that must give odd totals is not built yet.
 
-Open after this review
-----------------------
+Open after the first cut
+------------------------
 
 The rows that miss are f0_trimmed at slow and fast and osc_frequency at slow. Their causes were measured with the ac deck's circuit at fixed codes under the trim run's corner headers, with only the temperature and supply edited (one ngspice run a point, not part of CI; figures in the design failure note on f0 after trim). At 27 C and 1.8 V the count at code 16 runs 4.6 to 6.4% below the -90 degree point at every process corner, while code 48 is within 0.4%: the oscillation is large against the stages' linear range at low current, so the fit's slope is too steep. f0 at a fixed code moves -3.3% at slow (1.8 to 1.71 V) and +1.5% at fast (1.8 to 1.89 V) over the supply range, 2.7 of the 3.3% at slow from the two OTA stages themselves, where the cascode generators move the mirror outputs' VSD against their diodes. f0 at a fixed code moves -0.65% at slow (to -40 C) and +2.2% at fast (to 85 C) from 27 C. The counted frequency at slow falls below the -90 degree point because the test pair is stronger when cold and the oscillation grows until the stages compress. The plan's budget for f0 after trim has no room for the drift, which it did not include.
+
+Second round
+------------
+
+The second cut was read against the error budget for f0 after one trim, and seven faults were found between the parts. The fixes below are in the circuits, benches and layout. Figures come from the runs that the README's results name (``signoff run`` on commit 3ec1eeb, and ``signoff sim`` of hd3, osc and trim on commits 9333dd0 and b7f28bb, with the same circuits), with the core extracted, unless another run is named. Block runs name their bench and commit. Each repair had at most three recorded attempts, which the notes under design failures keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 20 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Result now
+   * - R2-1
+     - With one gate synchroniser for both clk_osc edges, every total is even and one count is a whole period (1.17% at 13.4 MHz). A duty cycle away from 50% also widens one edge's time.
+     - One synchroniser for each edge counter, as freq_counter was built. The squarer's inverters are sized for a 50% duty cycle (Mp1 3 um, Mp2 0.6 um), since the self-biased first inverter settled at the mean of its own output.
+     - The counter bench with a clock-phase sweep that must give odd totals; the osc bench's duty_pct at codes 20, 36 and 52 at every corner (row osc_duty).
+     - clk_out's duty cycle is 46.5 to 49.2% at tt, 52.0 to 54.3% at slow and 45.9 to 49.4% at fast over the three codes (osc), met, though two of the five tt mismatch samples read 43.4 and 44.1% at code 36. The counter bench is not built yet and stands on the open list as ``counter_bench``.
+   * - R2-2
+     - The delayed stage current lowers the -90 degree point and raises the oscillation by as much, so without the capacitor on v2 the count sits 2 to 3% high.
+     - Cpad stays (220 fF, switched out in test mode), and the test pair's current now reaches v2 through a copy of stage b's output cascode (Msourcec), so its delay follows the stage's. The folded stage did not reach the 1.5 GHz effective pole (three attempts, design failure note on the stage delay).
+     - ota_stage block bench (fp_effective); osc at codes 20, 36 and 52 at every corner (osc_frequency).
+     - fp_effective 0.57 GHz at tt, 0.60 at ss and 0.54 at ff, 27 C (ota_stage block bench, stage of commit 92615a6), missed. osc_frequency at codes 20, 36 and 52 reads -26.4, -7.7 and +0.3% at tt, -11.9, -1.9 and +1.4% at slow and -47.1, -17.1 and -1.3% at fast, missed (open). The test pair's negative conductance grows about as its current and the stage's Gm as I^0.6, so the amplitude and the count's error follow the code and the corner (design failure notes on the test-to-normal gap and on the count on the extracted core).
+   * - R2-3
+     - Exact constant-gm tracking of res_high_po gives +2.9% at -40 C, and neither a PTAT share nor the bias device's inversion level cancels it.
+     - Block runs separated the current from the stage's Gm. The folded stage's Gm at a fixed current moves +15.2% and -9.6% from 27 C to -40 and 85 C (ota_stage block bench, tt), so the constant-gm current has to fall further when cold. A VGS/R share is now taken out of the beta multiplier's PMOS diode (Mq, Mqo, Rctat). In the kit's ngspice model the res_high_po contact head has no temperature coefficient, so the head share only dilutes the body's and was not used.
+     - ac at tt, slow and fast with ``--at temp=-40,27,85 --at vdd=1.8``; the trim's readback at -40 and 85 C.
+     - f0 at code 36 against 27 C: +0.05% and -0.83% at tt, -1.26% and -0.09% at slow, +1.48% and -1.78% at fast (-40 and 85 C, commit b96ab5e). tt is within +-1.2%, slow at -40 C and fast are not (open).
+   * - R2-4
+     - At an inversion coefficient of 10 at code 0 the tail has no room at code 63 at slow, and a fit through codes 16 and 48 misses by 0.7 to 1.5% in moderate inversion.
+     - The stage stays near an inversion coefficient of 1 at code 0 and 3 at code 36. The trim counts at the nominal code 36 and then at 20 or 52, on the side of 20 MHz that the first count shows. The DAC's steps follow the 1.025 table that the fit uses (every bit a whole-unit ratio).
+     - hd3 at slow, code 63, input common mode 0.85 V, printing the tails' VDS - VDSAT (make corners); the trim bench's prediction_error_pct (row trim_prediction); dac block bench.
+     - Tail margin 40 mV at slow, code 63, input common mode 0.85 V, against 0.1 V (headroom bench of make corners on the schematic core, commit 9333dd0), missed. DAC steps 2.43 to 2.52% at tt over 1.71 to 1.89 V, ratio 4.742 (dac block bench, commit 1c92e84). The trim's prediction error at the chosen code is -5.51% at tt, +0.94% at slow and -17.0% at fast, missed (open), because the count at code 20 is far below the -90 degree point.
+   * - R2-5
+     - The reference's output copies to the DAC and the follower were plain PMOS, so iref moved 1.2% over the supply.
+     - Every copy of the beta multiplier is cascoded like its diode, the DAC's cascode gates hold a fixed drop from their rail, and the stage's mirrors are cascoded on both sides with cascode gates a fixed VSD or VDS from their own rail.
+     - Bias and DAC alone over 1.71 to 1.89 V and -40 to 85 C (make corners); ac with ``--at vdd=1.71,1.8,1.89``; the trim's readback at 1.71 and 1.89 V.
+     - iref moves within +-0.05% over the supply at every corner (ac with ``--at vdd=1.71,1.8,1.89`` on commit 9333dd0), and the DAC output within +-0.06% (dac block bench, commit 739320e). f0 at code 36 moves -0.52% and +0.35% at tt, -0.63% and +0.50% at slow and -1.70% and +0.55% at fast from 1.8 V to 1.71 and 1.89 V (same ac run), against +-0.3%, missed. The stages' own share is -0.38% at slow, 1.71 V (core gap deck with a fixed bias current, commit 92615a6), missed, and the rest comes from the bias and DAC through the stages.
+   * - R2-6
+     - Extraction is C only, so series resistance on v1 and v2 is not simulated. 26 Ohm in series with C1 acts as a 1.5 GHz pole.
+     - v1 and v2 run on 3.6 um wide tracks with 3 um stubs and straps. The layout script computes the resistance from its own geometry and the kit's sheet and via resistances.
+     - ``make layout`` prints the estimate.
+     - 2.39 Ohm on v1 and 2.57 Ohm on v2 at the worst drain, below 5 Ohm (layout notes, stage of commit 24a1720).
+   * - R2-7
+     - The plan gave the input network's shift of the -90 degree point as 1.4·ω·τ instead of 0.71·ω·τ.
+     - Corrected in the plan.
+     - None needed.
+     - No change to the design.
+
+Also measured for the second cut: sigma(iref) over the ten tt samples is 2.1% (5.61 to 6.06 uA) against the 2% target (the subtracted temperature share raised it from 1.1%, design failure note on the bias temperature), and the trim's reach at slow and fast with ten samples each is judged by the rows trim_reach_high and trim_reach_low (f0 at code 61 at slow 22.13 to 24.17 MHz and f0 at code 2 at fast 13.83 to 15.73 MHz, both met).

@@ -12,7 +12,45 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
 
 ## Results
 
-The dhole-biquad datasheet, under doc, holds the figures of every row at tt, slow and fast, the frequency response and the trim procedure. In `signoff run signoff/biquad.toml` on commit d436c5c (2026-12-25), on the schematic: f0 at the nominal code is 20.23 MHz at tt (19.2 to 20.8), and every transistor row is met at every corner except f0 after trim at slow (19.19 MHz) and fast (22.09 MHz) and the counted frequency at slow (-6.78%), which stand on the open list, signoff/pending. The Verilog-A model, the counter's own bench and its flow are not built yet and are on the same list.
+The core is drawn and extracted, and every bench simulates its extracted netlist with the other blocks on their schematics. `signoff run signoff/core.toml` passes (zero DRC errors, LVS match, core f0 19.80 MHz at tt) on commit 9333dd0. The filter's rows are below. The figures come from `signoff run signoff/biquad.toml` on commit 3ec1eeb and, for hd3, osc and trim, from `signoff sim signoff/biquad.toml` of those benches at tt, slow and fast on commits 9333dd0 and b7f28bb, whose circuits are the same; the dhole-biquad datasheet under doc says why and gives the trim's readings.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| f0_typical | 19.2 to 20.8 MHz | 19.98 |  |  | met |
+| passband_gain | -3 to 1 dB | -1.791 | -1.67 | -2.027 | met |
+| peaking | at most 0.5 dB | 0.1418 | 0.009268 | 0.3717 | met |
+| peaking_mismatch | at most 0.5 dB | 0.2712, worst of 10 samples at tt |  |  | met |
+| f0_untrimmed | none (MHz) | 19.98 | 16.01 | 24.59 | reported (stretch row) |
+| f0_trimmed | 19.2 to 20.8 MHz | 20.56 to 21.35 | 19.11 to 20.18 | 23.2 to 24.21 | missed, open |
+| f3db_trimmed | none (MHz) | 25.39 to 26.26 | 23.16 to 23.91 | 30 to 30.94 | reported (stretch row) |
+| trim_code_spare | 2 to 61 | 40 | 50 | 33 | met (stretch row) |
+| hd3 | at most -40 dBc | -83.63 | -68.9 | -73.2 | met |
+| hd3_stretch | at most -46 dBc | -83.63 | -68.9 | -73.2 | met (stretch row) |
+| follower_saturation | at least 0 mV | 184.9 | 272.5 | 74.02 | met |
+| noise | at most 200 uVrms | 154.2 | 142.4 | 163.1 | met |
+| power | at most 3 mW | 1.469 |  |  | met |
+| stability | at most 10 % | 7.677 | 6.135 | 9.902 | met |
+| startup_time | at most 5 us | 2.035 | 1.83 | 2.193 | met |
+| startup_current | at least 2 uA | 5.785 | 3.875 | 8.29 | met |
+| osc_start | at most 2 us | 0.3995 to 0.4291 | 0.6706 to 0.7126 | 0.3034 to 0.4224 | met |
+| osc_start_mismatch | at most 2 us | 0.4178, worst of 5 samples at tt |  |  | met |
+| osc_frequency | -2 to 2 % | -26.35 to 0.2735 | -11.93 to 1.376 | -47.13 to -1.28 | missed, open |
+| model_agreement | -2 to 2 % |  |  |  | not built yet |
+| dac_span_low | at least 30 % |  |  |  | not built yet |
+| dac_span_high | at least 30 % |  |  |  | not built yet |
+| dac_step | at most 2 % |  |  |  | not built yet |
+| dac_step_mismatch | at most 2 % |  |  |  | not built yet |
+| counter_bench | at most 0 |  |  |  | not built yet |
+| counter_reset | at most 0 |  |  |  | not built yet |
+| flow_violations | at most 0 |  |  |  | not built yet |
+| flow_slack_slow | at least 0 ns |  |  |  | not built yet |
+| flow_slack_fast | at least 0 ns |  |  |  | not built yet |
+| osc_duty | 45 to 55 % | 46.47 to 49.24 | 51.98 to 54.3 | 45.88 to 49.42 | met |
+| trim_prediction | -0.4 to 0.4 % | -5.511 | 0.9378 | -17.02 | missed, open |
+| trim_reach_high | at least 20 MHz | 24.17, worst of 10 samples at slow |  |  | met |
+| trim_reach_low | at most 20 MHz | 15.73, worst of 10 samples at fast |  |  | met |
+
+Every normal-mode row is met at every corner. f0 after trim, the counted frequency and the trim's prediction miss and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed. The Verilog-A model, the counter's own bench and its flow are not built yet and are on the same list.
 
 ## Using it
 
