@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. The first two tables describe the first cut, and their figures come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. The second round, at the end, covers the second cut and names its own runs. The runs that close the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) are made by ``make corners`` and kept in doc/corners.md.
+The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. The first two tables describe the first cut, and their figures come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. The second round, at the end, covers the second cut and names its own runs. The runs that close the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) are made by ``make corners``, which writes doc/corners.md. It has not finished a run yet, so they stand on the open list as ``corner_closing_runs``.
 
 Findings on the plan
 --------------------
@@ -140,7 +140,7 @@ The second cut was read against the error budget for f0 after one trim, and seve
      - At an inversion coefficient of 10 at code 0 the tail has no room at code 63 at slow, and a fit through codes 16 and 48 misses by 0.7 to 1.5% in moderate inversion.
      - The stage stays near an inversion coefficient of 1 at code 0 and 3 at code 36. The trim counts at the nominal code 36 and then at 20 or 52, on the side of 20 MHz that the first count shows. The DAC's steps follow the 1.025 table that the fit uses (every bit a whole-unit ratio).
      - hd3 at slow, code 63, input common mode 0.85 V, printing the tails' VDS - VDSAT (make corners); the trim bench's prediction_error_pct (row trim_prediction); dac block bench.
-     - Tail margin 40 mV at slow, code 63, input common mode 0.85 V, against 0.1 V (headroom bench of make corners on the schematic core, commit 9333dd0), missed. DAC steps 2.43 to 2.52% at tt over 1.71 to 1.89 V, ratio 4.742 (dac block bench, commit 1c92e84). The trim's prediction error at the chosen code is -5.51% at tt, +0.94% at slow and -17.0% at fast, missed (open), because the count at code 20 is far below the -90 degree point.
+     - Tail margin 40 mV at slow, code 63, input common mode 0.85 V, against 0.1 V (headroom bench of signoff/corners.toml, run once with ``signoff sim --schematic`` on the circuit of commit 9333dd0), missed. DAC steps 2.43 to 2.52% at tt over 1.71 to 1.89 V, ratio 4.742 (dac block bench, commit 1c92e84). The trim's prediction error at the chosen code is -5.51% at tt, +0.94% at slow and -17.0% at fast, missed (open), because the count at code 20 is far below the -90 degree point.
    * - R2-5
      - The reference's output copies to the DAC and the follower were plain PMOS, so iref moved 1.2% over the supply.
      - Every copy of the beta multiplier is cascoded like its diode, the DAC's cascode gates hold a fixed drop from their rail, and the stage's mirrors are cascoded on both sides with cascode gates a fixed VSD or VDS from their own rail.
