@@ -25,7 +25,7 @@ if {[exec git status --porcelain --untracked-files=no] ne ""} {
 }
 
 set lines [list "# Corner-closing runs" ""]
-lappend lines "Each bench was run once with `signoff sim $config` at the crossings of the specification's ranges (slow process cold at 1.89 V, fast process hot at 1.71 V, and the passives against the transistors both ways) and at the cases below, on commit $commit ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]), made by `make corners`. Figures are from the schematic. A run that failed is listed with its message. Rows that the specification sets at one corner only (f0_typical, power) and the trim's reach rows are not judged here." ""
+lappend lines "Each bench was run once with `signoff sim $config` at the crossings of the specification's ranges (slow process cold at 1.89 V, fast process hot at 1.71 V, and the passives against the transistors both ways) and at the cases below, on commit $commit ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]), made by `make corners`. Figures are from the extracted core with the other blocks as schematics, except the headroom run, which probes the tails by name on the schematic core. A run that failed is listed with its message. Rows that the specification sets at one corner only (f0_typical, power) and the trim's reach rows are not judged here." ""
 lappend lines "| Corner | Process | Supply | Temperature | Resistors and capacitors |" "|---|---|---|---|---|"
 lappend lines "| slow_cold_high_supply | ss | 1.89 V | -40 C | high |" "| fast_hot_low_supply | ff | 1.71 V | 85 C | low |"
 lappend lines "| slow_low_passives | ss | 1.71 V | -40 C | low |" "| fast_high_passives | ff | 1.89 V | 85 C | high |" ""
