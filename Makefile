@@ -41,12 +41,18 @@ build/freq_counter_cosim.vvp: rtl/freq_counter_cosim.sv rtl/freq_counter.sv
 # the drawn core, from its block lists
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/core.gds
+layout: build/core.gds build/core_extracted.spice
 
 build/core.gds: layout/core.tcl xschem/draw.tcl xschem/blocks/core.tcl xschem/blocks/ota_stage.tcl xschem/blocks/test_pair.tcl
 	mkdir -p build
 	rm -f $@
 	$(MAGIC) layout/core.tcl </dev/null
+	test -s $@
+
+# the extraction that the filter's benches simulate, fingers merged
+build/core_extracted.spice: build/core.gds layout/extract.tcl
+	rm -f $@
+	$(MAGIC) layout/extract.tcl </dev/null
 	test -s $@
 
 # the ac bench at typical

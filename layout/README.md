@@ -53,3 +53,7 @@ Every port is a label on its m4 track in the top cell.
 `signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 13.97 uA into ibias, the DAC's output at code 36 at tt, and prints f0 of the normal mode. The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
 
 The channel holds about 70 tracks, and the rows are not folded, so the core is about 772 um by 198 um. Folding the rows would shorten the tracks and the v2 wiring.
+
+## Extraction for simulation
+
+`extract.tcl` extracts the flattened core from build/core.gds in Magic, capacitance only, as the sign-off does, and writes build/core_extracted.spice, which the filter's benches simulate. Magic gives one device a finger, 753 in all, which makes a test-mode count take about 12 minutes of CPU. The script merges the fingers that share gate, bulk, drain-source pair and size into one device with their total width as nf fingers, as the schematic writes them, and sums their junction areas and perimeters. That leaves 88 transistors beside the MIM units and all 562 wiring capacitors. On the tt corner at code 36 the ac bench gives 19.983 MHz on both netlists, and the osc count reads 236 on both, in 2.5 minutes instead of 12 (`signoff sim` of ac and osc, tt).
