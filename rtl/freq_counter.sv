@@ -3,7 +3,8 @@
 // clk_osc edge counts while its own copy of the synchronised gate is open, so
 // count (their sum, 256 at 20 MHz) resolves half an oscillation period. done
 // returns through two clk_ref flops once both counters have stopped, and count
-// is loaded in the clk_ref domain at that point.
+// is loaded in the clk_ref domain at that point. A start during a count holds
+// the gate low for two clk_ref periods before the new gate opens.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +19,7 @@ module freq_counter (
 
     localparam int GATE_PERIODS = 64;
 
-    typedef enum logic [1:0] {IDLE, GATE, DRAIN} state_t;
+    typedef enum logic [1:0] {IDLE, GATE, DRAIN, PAUSE} state_t;
 
     // clk_ref domain: start edge, gate timer, result
     state_t     state;
@@ -49,15 +50,34 @@ module freq_counter (
         end else begin
             start_last <= start;
 
+            // A gate that stayed open through a second start would let both
+            // counters run on from the first one, so a start during a count
+            // pauses the gate long enough for each edge's synchroniser to
+            // see it low (two clk_ref periods, longer than one clk_osc
+            // period down to 5 MHz).
             if (start_rise) begin
-                state       <= GATE;
+                if (state == IDLE) begin
+                    state <= GATE;
+                    gate  <= 1'b1;
+                end else begin
+                    state <= PAUSE;
+                    gate  <= 1'b0;
+                end
                 periods     <= '0;
-                gate        <= 1'b1;
                 seen_active <= 1'b0;
                 count       <= '0;
                 done        <= 1'b0;
             end else begin
                 case (state)
+                    PAUSE: begin
+                        periods <= periods + 1'b1;
+                        if (periods == 6'd1) begin
+                            periods <= '0;
+                            gate    <= 1'b1;
+                            state   <= GATE;
+                        end
+                    end
+
                     GATE: begin
                         periods     <= periods + 1'b1;
                         seen_active <= seen_active || active_sync;
