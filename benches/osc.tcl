@@ -14,25 +14,27 @@ if {[info exists env(SIGNOFF_CODE)]} {
 }
 set codes [lmap code $codes {expr {int($code)}}]
 
-# the counts overlap, each in its own ngspice
-foreach code $codes {
-    set running($code) [count_start count$code $code]
-}
-foreach code $codes {
-    set normal($code) [ac_run ac$code $code]
-}
+bench {
+    # the counts overlap, each in its own ngspice
+    foreach code $codes {
+        set running($code) [count_start count$code $code]
+    }
+    foreach code $codes {
+        set normal($code) [ac_run ac$code $code]
+    }
 
-foreach code $codes {
-    set test [count_finish count$code $running($code)]
-    set f0 [expr {[dict get $normal($code) f0_mhz] * 1e6}]
-    set error [expr {100.0 * ([dict get $test frequency] / $f0 - 1)}]
-    puts "code $code: f0 [dict get $normal($code) f0_mhz] MHz, count [dict get $test count], error $error %"
-    puts "iref_ua = [dict get $test iref_ua]"
-    puts "f0_mhz = [dict get $normal($code) f0_mhz]"
-    puts "count = [dict get $test count]"
-    puts "done_us = [dict get $test done_us]"
-    puts "amplitude_mvpp = [dict get $test amplitude_mvpp]"
-    puts "start_us = [dict get $test start_us]"
-    puts "duty_pct = [dict get $test duty_pct]"
-    puts "freq_error_pct = $error"
+    foreach code $codes {
+        set test [count_finish count$code $running($code)]
+        set f0 [expr {[dict get $normal($code) f0_mhz] * 1e6}]
+        set error [expr {100.0 * ([dict get $test frequency] / $f0 - 1)}]
+        puts "code $code: f0 [dict get $normal($code) f0_mhz] MHz, count [dict get $test count], error $error %"
+        puts "iref_ua = [dict get $test iref_ua]"
+        puts "f0_mhz = [dict get $normal($code) f0_mhz]"
+        puts "count = [dict get $test count]"
+        puts "done_us = [dict get $test done_us]"
+        puts "amplitude_mvpp = [dict get $test amplitude_mvpp]"
+        puts "start_us = [dict get $test start_us]"
+        puts "duty_pct = [dict get $test duty_pct]"
+        puts "freq_error_pct = $error"
+    }
 }

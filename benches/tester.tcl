@@ -30,11 +30,14 @@ proc spice_start {name body} {
     puts $stream $body
     puts $stream ".end"
     close $stream
-    return [open "|ngspice -b $deck 2>@1" r]
+    set channel [open "|ngspice -b $deck 2>@1" r]
+    lappend ::spice_runs $channel
+    return $channel
 }
 
 proc spice_finish {name channel} {
     global dir
+    set ::spice_runs [lsearch -all -inline -exact -not $::spice_runs $channel]
     set text [read $channel]
     set failed [catch {close $channel}]
     set log [file join $dir $name.log]
@@ -54,8 +57,21 @@ proc spice_finish {name channel} {
 
 # a run that is started and never finished, such as the trim's unused second count
 proc spice_drop {channel} {
+    set ::spice_runs [lsearch -all -inline -exact -not $::spice_runs $channel]
     catch {exec kill {*}[pid $channel]}
     catch {close $channel}
+}
+
+# A bench body that fails stops the runs it left behind, which would otherwise
+# keep their cores long after the bench has exited.
+set spice_runs {}
+proc bench {body} {
+    if {[catch {uplevel 1 $body} message options]} {
+        foreach channel $::spice_runs {
+            spice_drop $channel
+        }
+        return -options $options $message
+    }
 }
 
 proc spice {name body} {

@@ -19,7 +19,7 @@ adac [count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
 .model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
 .control
-save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(vdd) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
+save @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.v2) v(clk_out) v(test_en) v(vdd) v(done_a) v(count0_a) v(count1_a) v(count2_a) v(count3_a) v(count4_a) v(count5_a) v(count6_a) v(count7_a) v(count8_a) v(count9_a)
 tran 0.25n 11u
 meas tran iref_a find @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] at=0
 let iref_ua = abs(iref_a) * 1e6
@@ -40,5 +40,5 @@ let clk_high = v(clk_out) gt half_supply
 meas tran high_time integ clk_high from=$&t_first to=$&t_last
 let duty_pct = 100 * high_time / (t_last - t_first)
 print iref_ua done_us count duty_pct
-write $RAW v(xdut.v2)
+write $RAW v(xdut.v2) v(clk_out) v(test_en)
 .endc

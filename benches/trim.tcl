@@ -12,58 +12,60 @@ proc current {code} {
     return [expr {pow(1.025, $code)}]
 }
 
-# counts at the nominal code and at 16 codes to the side of the target
-# Both candidates for the second count run beside the first, and the one on the
-# other side of the target is stopped unread.
-set below [expr {$nominal - 16}]
-set above [expr {$nominal + 16}]
-foreach code [list $nominal $below $above] {
-    set running($code) [count_start count$code $code $tester_conditions]
-}
-set counted [count_finish count$nominal $running($nominal)]
-set frequency($nominal) [dict get $counted frequency]
-puts "count_code$nominal = [dict get $counted count]"
-if {$frequency($nominal) < $target} {
-    set second $above
-    spice_drop $running($below)
-} else {
-    set second $below
-    spice_drop $running($above)
-}
-set counted [count_finish count$second $running($second)]
-set frequency($second) [dict get $counted frequency]
-puts "count_code$second = [dict get $counted count]"
-
-# f0^2 = A + B*I(code) through both counts, then the code nearest the target
-lassign [lsort -integer [list $nominal $second]] low high
-set slope [expr {($frequency($high)**2 - $frequency($low)**2) / ([current $high] - [current $low])}]
-set offset [expr {$frequency($low)**2 - $slope * [current $low]}]
-set best -1
-for {set code 0} {$code < 64} {incr code} {
-    set square [expr {$offset + $slope * [current $code]}]
-    if {$square <= 0} continue
-    set miss [expr {abs(sqrt($square) - $target)}]
-    if {$best < 0 || $miss < $best_miss} {
-        set best $code
-        set best_miss $miss
+bench {
+    # counts at the nominal code and at 16 codes to the side of the target
+    # Both candidates for the second count run beside the first, and the one on the
+    # other side of the target is stopped unread.
+    set below [expr {$nominal - 16}]
+    set above [expr {$nominal + 16}]
+    foreach code [list $nominal $below $above] {
+        set running($code) [count_start count$code $code $tester_conditions]
     }
-}
-if {$best < 0} {
-    error "the fit predicts no positive f0 at any code"
-}
-set predicted [expr {sqrt($offset + $slope * [current $best])}]
-puts "code = $best"
-puts "predicted_mhz = [expr {$predicted / 1e6}]"
+    set counted [count_finish count$nominal $running($nominal)]
+    set frequency($nominal) [dict get $counted frequency]
+    puts "count_code$nominal = [dict get $counted count]"
+    if {$frequency($nominal) < $target} {
+        set second $above
+        spice_drop $running($below)
+    } else {
+        set second $below
+        spice_drop $running($above)
+    }
+    set counted [count_finish count$second $running($second)]
+    set frequency($second) [dict get $counted frequency]
+    puts "count_code$second = [dict get $counted count]"
 
-# the code pins stay static from here on
-set readings [list 27 1.8 -40 1.71 -40 1.89 85 1.71 85 1.89]
-foreach {temp vdd} $readings {
-    set name ac${best}_t${temp}_v${vdd}
-    set trimmed [ac_run $name $best ".temp $temp\n.param vdd=$vdd"]
-    puts "reading $name: f0 [dict get $trimmed f0_mhz] MHz"
-    puts "f0_mhz = [dict get $trimmed f0_mhz]"
-    puts "f3db_mhz = [dict get $trimmed f3db_mhz]"
-    if {$temp == 27 && $vdd == 1.8} {
-        puts "prediction_error_pct = [expr {100.0 * ($predicted / ([dict get $trimmed f0_mhz] * 1e6) - 1)}]"
+    # f0^2 = A + B*I(code) through both counts, then the code nearest the target
+    lassign [lsort -integer [list $nominal $second]] low high
+    set slope [expr {($frequency($high)**2 - $frequency($low)**2) / ([current $high] - [current $low])}]
+    set offset [expr {$frequency($low)**2 - $slope * [current $low]}]
+    set best -1
+    for {set code 0} {$code < 64} {incr code} {
+        set square [expr {$offset + $slope * [current $code]}]
+        if {$square <= 0} continue
+        set miss [expr {abs(sqrt($square) - $target)}]
+        if {$best < 0 || $miss < $best_miss} {
+            set best $code
+            set best_miss $miss
+        }
+    }
+    if {$best < 0} {
+        error "the fit predicts no positive f0 at any code"
+    }
+    set predicted [expr {sqrt($offset + $slope * [current $best])}]
+    puts "code = $best"
+    puts "predicted_mhz = [expr {$predicted / 1e6}]"
+
+    # the code pins stay static from here on
+    set readings [list 27 1.8 -40 1.71 -40 1.89 85 1.71 85 1.89]
+    foreach {temp vdd} $readings {
+        set name ac${best}_t${temp}_v${vdd}
+        set trimmed [ac_run $name $best ".temp $temp\n.param vdd=$vdd"]
+        puts "reading $name: f0 [dict get $trimmed f0_mhz] MHz"
+        puts "f0_mhz = [dict get $trimmed f0_mhz]"
+        puts "f3db_mhz = [dict get $trimmed f3db_mhz]"
+        if {$temp == 27 && $vdd == 1.8} {
+            puts "prediction_error_pct = [expr {100.0 * ($predicted / ([dict get $trimmed f0_mhz] * 1e6) - 1)}]"
+        }
     }
 }
