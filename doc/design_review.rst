@@ -91,16 +91,16 @@ A second reading worked six more cases through the plan. Each held, and each is 
      - f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Slow and fast miss and are open, see below.
    * - Peaking and trimmed f0 are set on the extracted core, but the ac and trim benches take the schematic.
      - The core is not drawn yet. Once it is, ac and trim must take its extracted netlist and fail when it is missing or older than the layout.
-     - Not built yet; open as ``core_layout``.
+     - Built: the core is drawn, and ac, trim and every other filter bench simulate its extracted netlist (build/core_extracted.spice, made by ``make layout``).
    * - Without a mirror in the test pair's path, the oscillation runs above the -90 degree point by about twice the mirror-pole error.
      - The gap was measured on the core and closed with a small capacitor on v2 that is switched out in test mode, sized by simulation.
      - osc_frequency as in DR2.
    * - Nothing said what clears count and done before a second count.
      - Each rising start clears done at once in the clk_ref domain and clears both edge counters before the gate opens.
-     - Built in freq_counter. The bench with two counts in a row and no reset is not built yet.
+     - Built in freq_counter. The counter bench counts twice in a row without rst_n, with clk_osc stopped low and then high between the counts, and all its checks pass (row counter_bench). The same bench found that a start raised during a count left the gate open, so the count ran on. A start outside idle now holds the gate low for two clk_ref periods before the new gate opens.
    * - One gate synchroniser makes every count even.
      - The raw gate is synchronised separately for each counter, on that counter's own edge.
-     - Built in freq_counter. The clock-phase sweep that must give odd totals is not built yet.
+     - Built in freq_counter. The counter bench sweeps clk_osc's phase against clk_ref at 19.87 MHz in 16 steps and sees an odd total (255), as it must (row counter_bench).
 
 Open after the first cut
 ------------------------
@@ -125,7 +125,7 @@ The second cut was read against the error budget for f0 after one trim, and seve
      - With one gate synchroniser for both clk_osc edges, every total is even and one count is a whole period (1.17% at 13.4 MHz). A duty cycle away from 50% also widens one edge's time.
      - One synchroniser for each edge counter, as freq_counter was built. The squarer's inverters are sized for a 50% duty cycle (Mp1 3 um, Mp2 0.6 um), since the self-biased first inverter settled at the mean of its own output.
      - The counter bench with a clock-phase sweep that must give odd totals; the osc bench's duty_pct at codes 20, 36 and 52 at every corner (row osc_duty).
-     - clk_out's duty cycle is 46.5 to 49.2% at tt, 52.0 to 54.3% at slow and 45.9 to 49.4% at fast over the three codes (osc), met, though two of the five tt mismatch samples read 43.4 and 44.1% at code 36. The counter bench is not built yet and stands on the open list as ``counter_bench``.
+     - clk_out's duty cycle is 46.5 to 49.2% at tt, 52.0 to 54.3% at slow and 45.9 to 49.4% at fast over the three codes (osc), met, though two of the five tt mismatch samples read 43.4 and 44.1% at code 36. The counter bench's phase sweep at 19.87 MHz gives an odd total (255) and all 248 of its checks pass (``signoff sim signoff/biquad.toml counter`` on commit 51eda93).
    * - R2-2
      - The delayed stage current lowers the -90 degree point and raises the oscillation by as much, so without the capacitor on v2 the count sits 2 to 3% high.
      - Cpad stays (220 fF, switched out in test mode), and the test pair's current now reaches v2 through a copy of stage b's output cascode (Msourcec), so its delay follows the stage's. The folded stage did not reach the 1.5 GHz effective pole (three attempts, design failure note on the stage delay).
