@@ -5,7 +5,8 @@ Reads the locked rows (signoff/biquad.limits.toml), our own rows (signoff/biquad
 and the values that `signoff run signoff/biquad.toml` wrote to
 build/signoff/biquad/spec/values.csv, and prints one Markdown row per row: its limit,
 the figure at tt, slow and fast (a range where a bench prints several, or the worst
-mismatch sample), and whether it is met. A row with no value is printed as not built yet.
+mismatch sample), the netlist that signoff reports for it (schematic, extracted or model), and
+whether it is met. A row with no value is printed as not built yet.
 
 Usage: python3 tools/results_table.py [values.csv] [rows.toml ...]
 """
@@ -48,16 +49,17 @@ def main(values_path, spec_paths):
     with open(values_path, newline="") as f:
         for row in csv.DictReader(f):
             where, value = row["where"], float(row["value"])
-            entry = values.setdefault(row["row"], {"samples": []})
+            entry = values.setdefault(row["row"], {"samples": [], "netlists": set()})
+            entry["netlists"].add(row.get("netlist") or "not given")
             if "sample" in where:
                 entry["samples"].append(value)
             else:
                 entry.setdefault(where, []).append(value)
-    print("| Row | Limit | tt | slow | fast | Status |")
-    print("|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | slow | fast | From | Status |")
+    print("|---|---|---|---|---|---|---|")
     for spec in specs:
         lo, hi = spec.get("min"), spec.get("max")
-        entry = values.get(spec["name"], {"samples": []})
+        entry = values.get(spec["name"], {"samples": [], "netlists": set()})
         measured = [x for c in CORNERS for x in entry.get(c, [])] + entry["samples"]
         if entry["samples"]:
             worst = max(entry["samples"], key=abs)
@@ -75,7 +77,8 @@ def main(values_path, spec_paths):
             status = "missed, open"
         if spec.get("stretch"):
             status += " (stretch row)"
-        print(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + f" | {status} |")
+        source = ", ".join(sorted(entry["netlists"]))
+        print(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + f" | {source} | {status} |")
 
 
 if __name__ == "__main__":
