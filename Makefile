@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl layout sim test unit signoff corners clean
+.PHONY: all schematics netlists rtl layout sim test unit signoff corners flow clean
 
 all: schematics netlists rtl layout
 
@@ -68,6 +68,14 @@ signoff: all
 # the crossings of the specification's ranges, outside CI; minutes, writes doc/corners.md
 corners: all
 	tclsh tools/corners.tcl
+
+# the counter through OpenROAD in build/flow, about two minutes; writes doc/img/counter_layout.png
+COUNTER_GDS := build/flow/orfs/results/sky130hd/freq_counter/base/6_final.gds
+
+flow:
+	flow/run.sh
+	klayout -zz -r tools/layout_png.py -rd gds=$(COUNTER_GDS) -rd png=doc/img/counter_layout.png \
+		-rd width=600 -rd layers=met1,met2,met3,met4,met5
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# Renders a GDS to a PNG: klayout -zz -r tools/layout_png.py -rd gds=IN -rd png=OUT [-rd width=PIXELS]
+# Renders a GDS to a PNG: klayout -zz -r tools/layout_png.py -rd gds=IN -rd png=OUT [-rd width=PIXELS] [-rd layers=met1,met2]
 import pya
 
 width = int(globals().get("width", 1200))
@@ -10,19 +10,21 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
 # sky130 drawing layers, bottom to top
-colours = {
-    (64, 20): "#c8e6c9",  # nwell
-    (65, 20): "#2e7d32",  # diff
-    (65, 44): "#1b5e20",  # tap
-    (66, 20): "#c62828",  # poly
-    (67, 20): "#8e24aa",  # li1
-    (68, 20): "#1565c0",  # met1
-    (69, 20): "#ef6c00",  # met2
-    (70, 20): "#00838f",  # met3
-    (89, 44): "#6d4c41",  # capm
-    (71, 20): "#ad1457",  # met4
-    (72, 20): "#9e9d24",  # met5
+palette = {
+    "nwell": ((64, 20), "#c8e6c9"),
+    "diff": ((65, 20), "#2e7d32"),
+    "tap": ((65, 44), "#1b5e20"),
+    "poly": ((66, 20), "#c62828"),
+    "li1": ((67, 20), "#8e24aa"),
+    "met1": ((68, 20), "#1565c0"),
+    "met2": ((69, 20), "#ef6c00"),
+    "met3": ((70, 20), "#00838f"),
+    "capm": ((89, 44), "#6d4c41"),
+    "met4": ((71, 20), "#ad1457"),
+    "met5": ((72, 20), "#9e9d24"),
 }
+shown = globals().get("layers", ",".join(palette)).split(",")
+colours = dict(palette[name] for name in shown)
 layout = view.cellview(0).layout()
 iterator = view.begin_layers()
 while not iterator.at_end():
