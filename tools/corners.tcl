@@ -42,13 +42,17 @@ foreach {title arguments} $runs {
     set figures {}
     set failures {}
     set misses {}
+    set narrow_misses {}
     foreach line [split $text \n] {
         if {[regexp {^row (\S+), (missed|failed)(.*)$} $line -> row verdict rest]} {
             if {[lsearch -exact $narrow_rows $row] < 0} {
                 lappend misses "row $row, $verdict$rest"
+            } else {
+                lappend narrow_misses $row
             }
         } elseif {[regexp {^(\S+) ([^:]+): (.*)$} $line -> bench where values]} {
-            if {[regexp {^(\w+=[-+0-9.eE]+(, )?)+$} $values]} {
+            # "none" is a measure that the bench lists in may_fail
+            if {[regexp {^(\w+=([-+0-9.eE]+|none)(, )?)+$} $values]} {
                 lappend figures "| $bench | $where | [string map {", " "<br>"} $values] |"
             } elseif {$bench ne "row" && ![string match "*mismatch*" $where]} {
                 lappend failures "$bench $where: $values"
@@ -69,7 +73,11 @@ foreach {title arguments} $runs {
         lappend lines ""
     }
     if {$status eq "failed" && [llength $failures] == 0 && [llength $misses] == 0} {
-        lappend lines "Failed: signoff sim exited with an error." "" "```" [string trim $text] "```" ""
+        if {[llength $narrow_misses] > 0} {
+            lappend lines "signoff sim exited non-zero only because it judged [join [lsort -unique $narrow_misses] {, }] away from the corner that the specification sets for it." ""
+        } else {
+            lappend lines "Failed: signoff sim exited with an error." "" "```" [string trim $text] "```" ""
+        }
     }
     if {[llength $figures] == 0 && [llength $failures] == 0} {
         lappend lines "Failed: the run printed no figures." ""
