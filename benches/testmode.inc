@@ -39,6 +39,10 @@ meas tran t_last when v(clk_out)=$&half_supply rise=21 from=8u
 let clk_high = v(clk_out) gt half_supply
 meas tran high_time integ clk_high from=$&t_first to=$&t_last
 let duty_pct = 100 * high_time / (t_last - t_first)
-print iref_ua done_us count duty_pct
+* one print a figure, since a print with one missing vector prints none
+print iref_ua
+print done_us
+print count
+print duty_pct
 write $RAW v(xdut.v2) v(clk_out) v(test_en)
 .endc
