@@ -54,16 +54,15 @@ Every normal-mode row is met at every corner. f0 after trim, the counted frequen
 
 ## Using it
 
-Two commands cover the daily work:
-
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the layout and runs the ac bench at the typical corner (f0, -3 dB frequency, peaking and gain at the nominal code) |
-| `make test` | what CI runs: netlists, counter image, the core's layout, the measurement tests, then `signoff run` on signoff/biquad.toml and on signoff/core.toml |
-| `make layout` | draws the core in Magic (build/core.gds) from layout/core.tcl |
-| `make corners` | the crossings of the specification's ranges, outside CI (tens of minutes); writes doc/corners.md |
+| `make test` | what CI runs: netlists, counter images, the core's layout and extraction, the measurement tests, then `signoff run` on signoff/biquad.toml and on signoff/core.toml |
+| `make layout` | draws the core in Magic (build/core.gds) from layout/core.tcl, and extracts it for simulation (build/core_extracted.spice) |
+| `make flow` | runs the counter through OpenROAD-flow-scripts on sky130hd (also a bench of the sign-off) and renders its layout image |
+| `make corners` | the crossings of the specification's ranges, outside CI (about 15 minutes on 8 cores); writes doc/corners.md |
 
-The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, tclsh, python3 with numpy and pytest, and `signoff`, the sign-off command, which judges every row of the specification. The kit is sky130A under `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and calls `make test`.
+The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, OpenVAF, xschem, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, python3 with numpy and pytest, and `signoff`, the sign-off command, which judges every row of the specification. The kit is sky130A under `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and calls `make test`.
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list, signoff/pending, which CI prints before it runs.
 
@@ -72,10 +71,11 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 | Path | Contents |
 |---|---|
 | xschem/blocks | one block a file, typed out to xschem/*.sch and *.sym by xschem/draw.tcl |
-| layout | the Magic script that draws the core, and its notes |
+| layout | the Magic scripts that draw the core and extract it for simulation, and their notes |
 | build | netlists from xschem in batch, the counter image (made, not committed) |
 | rtl | freq_counter and its d_cosim wrapper |
-| benches | ngspice decks and the Tcl tester benches (osc, trim) that signoff runs; benches/blocks holds the block benches |
+| flow | the counter's OpenROAD-flow-scripts configuration, constraints and run script |
+| benches | ngspice decks and the Tcl tester benches (osc, trim, reach) that signoff runs; benches/counter holds the counter's testbench and reset test, benches/blocks the block benches |
 | meas | Python measurements on ngspice raw files (f0, peaking, -3 dB, HD3, noise contributions) |
 | tests | tests of the measurements, with their cases in tests/cases |
 | signoff | the specification's locked rows; biquad.toml (the filter, with our own rows and faults), circuit.toml (cells and benches, shared with corners.toml for the crossings), core.toml (the drawn core: DRC, LVS, extraction and its f0); the planted faults and the open list |
