@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. The first two tables describe the first cut, and their figures come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. The second round, at the end, covers the second cut and names its own runs. The runs that close the corners (the crossings, codes 0 and 63 at slow and fast, the common-mode runs) are made by ``make corners``, which writes doc/corners.md. It has not finished a run yet, so they stand on the open list as ``corner_closing_runs``.
+The plan was read against the specification before any circuit was drawn, and the faults found are kept here with the run that covers each. The first two tables describe the first cut, and their figures come from ``signoff run signoff/biquad.toml`` on commit d436c5c (2026-12-25) unless another run is named. The second round, at the end, covers the second cut and names its own runs. The runs that close the corners (the crossings, codes 0, 16, 48 and 63 at slow and fast, the common-mode runs, the bias and DAC alone over supply and temperature) are made by ``make corners`` and kept in the corner-closing runs beside this review, failures included.
 
 Findings on the plan
 --------------------
