@@ -55,7 +55,16 @@ The amplitude that brings the count to the -90 degree point is about 50, 95 and 
 
 At fast code 52 the pair reached only 235 of the wanted 353 mVpp. The slow corner wants about 55 mVpp at codes 20 and 52 and less at code 36, which no law of the current alone gives.
 
-The squarer also sets a floor. Its block bench with 40, 60 and 80 mVpp at the follower's output gave a duty cycle of 54.6, 51.1 and 49.8% at 13 MHz and 56.3, 52.2 and 50.9% at 30 MHz, so the follower's output needs about 60 mVpp or more for the 45 to 55% row.
+## Whole circuit at 50 mVpp
+
+The same ideal loop (50 mVpp) was run in the whole circuit with the osc bench's own script and counter. Signoff refuses an extraction that holds behavioural sources, so benches/osc.tcl was started by hand with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, the sign-off's tt and fast corner headers, one thread and the HSPICE-compatible behaviour (f0 at code 36 came out at 19.990 MHz, against 19.979 MHz in the sign-off). The netlist held the core with the loop and the schematic netlists of bias, dac, follower and squarer. These are no sign-off figures.
+
+| Corner | Code 20 | Code 36 | Code 52 |
+|---|---|---|---|
+| tt | -0.34%, duty 55.0% | +1.61%, duty 55.7% | +3.89%, duty 56.4% |
+| fast | fewer than 21 clock edges after 8 us | not run | count 128 at 29.68 MHz (-66%), duty 87.6% |
+
+At tt the counts agree with the core runs within 0.4%, but the squarer's duty cycle is out of its 45 to 55% row at every code, and at fast it misses edges altogether. Its block bench with 40, 60 and 80 mVpp at the follower's output gave a duty cycle of 54.6, 51.1 and 49.8% at 13 MHz and 56.3, 52.2 and 50.9% at 30 MHz (tt). So the squarer sets a floor of well over 50 mVpp on v2, higher at fast, which rules out the small amplitudes that keep the stages linear.
 
 ## Transistor loops
 
@@ -67,4 +76,4 @@ A transistor loop therefore needs a detector with gain ahead of the rectifier (t
 
 ## Result
 
-The row stays open. Amplitude control removes the compression that makes today's counts 26 to 47% low at code 20, but the small-signal count still rises with the code and spreads with the corner. A held amplitude therefore misses +-2% (fast code 52 at +6.6%, and the spread of the nine cases at 50 mVpp is 7.8%). A reference growing as I^1.7 fits tt and fast up to code 36, but not slow or fast code 52. We think the next step is to remove the code slope itself, which is half in the reference's 1 kOhm lag and half in the pair's phase.
+The row stays open. Amplitude control removes the compression that makes today's counts 26 to 47% low at code 20, but the small-signal count still rises with the code and spreads with the corner. A held amplitude therefore misses +-2% (fast code 52 at +6.6%, and the spread of the nine cases at 50 mVpp is 7.8%), and an amplitude small enough to keep the stages linear is too small for the squarer. A reference growing as I^1.7 fits tt and fast up to code 36, but not slow or fast code 52. We think the next step is to remove the code slope itself, which is half in the reference's 1 kOhm lag and half in the pair's phase.
