@@ -1,6 +1,6 @@
 # Amplitude control of the test pair
 
-The test pair's negative conductance grows with the DAC current faster than the loss it has to cancel, so today the oscillation grows until the stages compress, and the count falls far below the -90 degree point at low codes and at the fast corner (see the note on the count on the extracted core). We tried to hold the amplitude instead, with a loop that rectifies v2, integrates the error against a reference of a few tens of mV and takes current away from the pair. The loop regulates, but a fixed amplitude does not bring the count within +-2% at every code and corner, because the count at small amplitude still rises with the code. Nothing in the design was changed.
+Nothing holds the test-mode amplitude today but compression, so the oscillation grows until the stages compress, and the count falls far below the -90 degree point at low codes and at the fast corner (see the note "Count against the -90 degree point on the extracted core"). We tried to hold the amplitude instead, with a loop that rectifies v2, integrates the error against a reference of a few tens of mV and takes current away from the pair. An ideal loop holds it, but a fixed amplitude does not bring the count within +-2% at every code and corner, because the count at small amplitude still rises with the code. Nothing in the design was changed.
 
 ## How it was measured
 
@@ -8,7 +8,7 @@ Every run used the extracted core of commit 1e02104 (build/core_extracted.spice 
 
 ## Loop with an ideal detector
 
-To see what a working loop would give, the detector was behavioural. It compares the rectified v2 (against its own 200 ns mean) with 0.637 times the wanted peak, integrates the error and drives the gate of a PMOS (W 50, L 1) that feeds current into the pair's common source. A second PMOS of one eighth the size feeds pb, so Msource loses as much current as Mb and the DC into v2 stays balanced. The loop starts 0.8 us after test_en (see the transistor loops below for why). It needs to take only 7 to 13% of the tail at 70 mVpp (slow 7 to 9%, tt 10 to 11%, fast 13%), so the pair has little excess anywhere.
+To see what a working loop would give, the detector was behavioural. It compares the rectified v2 (against its own 200 ns mean) with 0.637 times the wanted peak, integrates the error and drives the gate of a PMOS (W 50, L 1) that feeds current into the pair's common source. A second PMOS of one eighth the size feeds pb, so Msource loses as much current as Mb and the DC into v2 stays balanced. The loop starts 0.8 us after test_en (see the transistor loops below for why). It needs to take only 7 to 13% of the tail at 70 mVpp (slow 7 to 9%, tt 10 to 11%, fast 13%), so the pair has little excess anywhere, and at tt its excess is nearly the same at every code.
 
 Count error at a held amplitude (settled swing in brackets where the pair could not reach the target):
 
