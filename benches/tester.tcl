@@ -48,7 +48,7 @@ proc spice_finish {name channel} {
         error "ngspice failed on $name; see $log"
     }
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|already run} $line]} {
+        if {[regexp {^\s*(Error|ERROR)\y|Timestep too small|simulation\(s\) aborted|already run} $line]} {
             error "ngspice reported '$line' in $name; see $log"
         }
     }
