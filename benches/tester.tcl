@@ -99,16 +99,9 @@ proc count_finish {name channel} {
     set raw [file join $dir $name.raw]
     set text [spice_finish $name $channel]
     set result [dict create]
-    dict set result iref_ua [value $text iref_ua]
-    if {[catch {value $text done_us} done]} {
-        error "done never rose in $name, so the counter saw no clk_out edges; see [file join $dir $name.log]"
+    foreach figure {iref_ua done_us count duty_pct} {
+        dict set result $figure [value $text $figure]
     }
-    dict set result done_us $done
-    dict set result count [value $text count]
-    if {[catch {value $text duty_pct} duty]} {
-        error "clk_out gave fewer than 21 rising edges after 8 us in $name; see [file join $dir $name.log]"
-    }
-    dict set result duty_pct $duty
 
     # test_en rises at 0.5 us; the oscillation is taken as settled from 8 to 10.5 us,
     # which holds at least 20 cycles down to 8 MHz
