@@ -55,6 +55,13 @@ foreach {title arguments} $runs {
             if {[regexp {^(\w+=([-+0-9.eE]+|none)(, )?)+$} $values]} {
                 lappend figures "| $bench | $where | [string map {", " "<br>"} $values] |"
             } elseif {$bench ne "row" && ![string match "*mismatch*" $where]} {
+                # signoff quotes the failing line of the script; its first line of output says more
+                if {[regexp {see (\S+/command\.log)} $values -> log] && [file readable $log]} {
+                    set stream [open $log]
+                    set first [lindex [split [read $stream] \n] 0]
+                    close $stream
+                    set values "the bench exited with: $first"
+                }
                 lappend failures "$bench $where: $values"
             }
         }
