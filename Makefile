@@ -6,9 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl layout sim test unit signoff corners clean
+.PHONY: all schematics netlists rtl layout model sim test unit signoff corners trim-sweep clean
 
-all: schematics netlists rtl layout
+all: schematics netlists rtl layout model
 
 # schematics and symbols, typed out from xschem/blocks
 schematics: $(foreach b,$(BLOCKS),xschem/$(b).sch)
@@ -37,6 +37,14 @@ build/freq_counter.vvp: rtl/freq_counter.sv
 build/freq_counter_cosim.vvp: rtl/freq_counter_cosim.sv rtl/freq_counter.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Verilog-A model of the filter, loaded through OSDI
+model: build/dhole_biquad.osdi
+
+build/dhole_biquad.osdi: model/dhole_biquad.va
+	mkdir -p build
+	openvaf $< -o $@
+	test -s $@
 
 # the drawn core, from its block lists
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -68,6 +76,10 @@ signoff: all
 # the crossings of the specification's ranges, outside CI; minutes, writes doc/corners.md
 corners: all
 	tclsh tools/corners.tcl
+
+# the tester's trim on the model at every corner, outside CI; minutes, writes doc/trim_sweep.md
+trim-sweep: all
+	tclsh tools/trim_sweep.tcl
 
 clean:
 	rm -rf build
