@@ -6,6 +6,13 @@ source [file join $root benches model_fit.tcl]
 
 set nominal 36
 set compared {0 36 63}
+
+# The whole circuit's small-signal run costs one operating point a code, so it runs
+# at these codes only. Every code takes its DAC current from a run of the bias and
+# DAC alone, and its stage parameters from the anchors' law against that current.
+# The anchors are closest at the low codes, where gm bends most with the current
+# and the largest steps are.
+set anchors {0 2 4 8 16 24 36 48 63}
 set temperature $env(SIGNOFF_TEMP)
 set supply $env(SIGNOFF_VDD)
 set codes {}
@@ -47,14 +54,18 @@ proc code_pins {code} {
     return [join $lines \n]
 }
 
-# transistors: three-port Y at every code, test mode, a second temperature,
+# transistors: three-port Y at the anchor codes, test mode, a second temperature,
 # compression sweeps and the closed-loop response at the compared codes.
 # Values go to a file of their own, since ngspice's stdout and stderr interleave.
 set capacitors [node_capacitors $env(SIGNOFF_NETLIST)]
 set values_file [file join $dir values.txt]
 file delete $values_file
-set control {}
-foreach code $codes {
+set control "[code_pins $nominal]
+op
+let ibias_v = v(xdut.ibias)
+print ibias_v >> $values_file
+"
+foreach code $anchors {
     append control "[code_pins $code]
 sp $grid
 wrdata [file join $dir y$code.dat] y_1_1 y_1_2 y_1_3 y_2_1 y_2_2 y_2_3
@@ -166,8 +177,8 @@ set cc [expr {$mim(cc) + $wire(cc)}]
 puts [format "netlist: C1 %.4f pF (MIM %.4f), C2 %.4f pF (MIM %.4f), v1 to v2 %.1f fF" \
     [expr {$c1 * 1e12}] [expr {$mim(v1) * 1e12}] [expr {$c2 * 1e12}] [expr {$mim(v2) * 1e12}] [expr {$cc * 1e15}]]
 
-# model parameters at each code, taken where the phase of v2 crosses -90 degrees
-foreach code $codes {
+# model parameters at each anchor, taken where the phase of v2 crosses -90 degrees
+foreach code $anchors {
     set rows [read_grid [file join $dir y$code.dat] 6]
     set frequency [grid_f0 $rows]
     set omega [expr {2 * acos(-1) * $frequency}]
@@ -188,6 +199,74 @@ foreach code $codes {
     if {$gm1 < 20e-6 || $gm2 < 20e-6} {
         error "gm at code $code is [expr {$gm1 * 1e6}] and [expr {$gm2 * 1e6}] uS, an operating point with the bias off"
     }
+}
+
+# bias and DAC alone at every code, the DAC's output held at the core's diode voltage
+set ibias_v [value $log ibias_v]
+set dac_file [file join $dir dac_values.txt]
+file delete $dac_file
+set control {}
+foreach code $codes {
+    append control "[code_pins $code]
+op
+let ibias_code$code = abs(i(vhold)) * 1e6
+print ibias_code$code >> $dac_file
+"
+}
+checked_spice dac "
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/build/dhole_biquad.spice
+vdd vdd 0 {vdd}
+vss vss 0 0
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vc4 code4 0 0
+vc5 code5 0 0
+xbias iref ifol vcm vdd vss bias
+xdac iref ibias code0 code1 code2 code3 code4 code5 vdd vss dac
+vhold ibias 0 dc $ibias_v
+* the follower's sink diode
+XMfol ifol ifol vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+option klu noopiter
+$control
+.endc"
+set stream [open $dac_file]
+set dac_log [read $stream]
+close $stream
+foreach code $codes {
+    set current($code) [value $dac_log ibias_code$code]
+    if {$current($code) < 0.5} {
+        error "the DAC gives $current($code) uA at code $code, so the bias is off"
+    }
+}
+
+# every other code between its anchors, linear in ln(I), gm as a power law of I
+proc between {xs ys x power} {
+    for {set k 0} {$k < [llength $xs] - 2} {incr k} {
+        if {$x <= [lindex $xs $k+1]} break
+    }
+    lassign [lrange $xs $k $k+1] x0 x1
+    lassign [lrange $ys $k $k+1] y0 y1
+    set share [expr {($x - $x0) / ($x1 - $x0)}]
+    if {$power} {
+        return [expr {exp(log($y0) + $share * (log($y1) - log($y0)))}]
+    }
+    return [expr {$y0 + $share * ($y1 - $y0)}]
+}
+set anchor_x [lmap code $anchors {expr {log($current($code))}}]
+foreach code $codes {
+    if {$code in $anchors} continue
+    set x [expr {log($current($code))}]
+    set values [dict create]
+    foreach key {gm1 gm2 tau1 tau2 gain_in tau_in go1 go2 cload1 cload2} {
+        set ys [lmap anchor $anchors {dict get $parameters($anchor) $key}]
+        dict set values $key [between $anchor_x $ys $x [expr {$key in {gm1 gm2}}]]
+    }
+    set parameters($code) $values
 }
 
 set nominal_parameters $parameters($nominal)
@@ -279,7 +358,7 @@ set log [read $stream]
 close $stream
 
 set stream [open [file join $dir model_sweep.csv] w]
-puts $stream "code,model_f0_mhz,transistor_f0_mhz,gm1_us,gm2_us"
+puts $stream "code,model_f0_mhz,transistor_f0_mhz,gm1_us,gm2_us,dac_ua,anchor"
 set frequencies {}
 foreach code $codes {
     set model($code) [value $log f0_code$code]
@@ -297,14 +376,15 @@ foreach code $codes {
             [expr {$model($code) / 1e6}] $transistor [expr {$extracted($code) / 1e6}]]
         puts "f0_error_pct = $error"
     }
-    puts $stream [format "%d,%.6f,%s,%.3f,%.3f" $code [expr {$model($code) / 1e6}] $transistor \
-        [expr {[dict get $parameters($code) gm1] * 1e6}] [expr {[dict get $parameters($code) gm2] * 1e6}]]
+    puts $stream [format "%d,%.6f,%s,%.3f,%.3f,%.4f,%d" $code [expr {$model($code) / 1e6}] $transistor \
+        [expr {[dict get $parameters($code) gm1] * 1e6}] [expr {[dict get $parameters($code) gm2] * 1e6}] \
+        $current($code) [expr {$code in $anchors}]]
 }
 close $stream
 
 lassign [sweep_figures $frequencies $nominal] low high step where
-puts [format "largest step between codes %d and %d (small-signal grid %.3f%%)" [expr {$where - 1}] $where \
-    [expr {100.0 * abs($extracted($where) / $extracted([expr {$where - 1}]) - 1)}]]
+puts [format "largest step between codes %d and %d, where the DAC steps by %.3f%%" [expr {$where - 1}] $where \
+    [expr {100.0 * ($current($where) / $current([expr {$where - 1}]) - 1)}]]
 puts "span_low_pct = $low"
 puts "span_high_pct = $high"
 puts "max_step_pct = $step"
