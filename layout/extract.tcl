@@ -58,10 +58,18 @@ set order {}
 set others {}
 set count 0
 foreach line $joined {
+    # Magic's trailing remarks, such as "$ **FLOATING" on a capacitor to the substrate
+    regsub {\s+\$.*$} $line "" line
     set words [regexp -all -inline {\S+} $line]
     if {[llength $words] == 0 || [string match "\\**" [lindex $words 0]]} continue
     if {[string match -nocase ".*" [lindex $words 0]]} continue
     if {![string match -nocase "x*" [lindex $words 0]]} {
+        # wiring capacitors in plain numbers, as other netlists of the project give them
+        if {[string match -nocase "c*" [lindex $words 0]] && [llength $words] == 4
+                && [regexp {^([-+0-9.eE]+)([afpnu])$} [lindex $words 3] -> number suffix]} {
+            set scale [dict get {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6} $suffix]
+            set line "[join [lrange $words 0 2]] [format %.6g [expr {$number * $scale}]]"
+        }
         lappend others $line
         continue
     }
