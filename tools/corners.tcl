@@ -60,7 +60,7 @@ foreach {title arguments} $runs {
                     set stream [open $log]
                     set first [lindex [split [read $stream] \n] 0]
                     close $stream
-                    set values "the bench exited with: $first"
+                    set values "the bench exited with: [string map [list "[pwd]/" ""] $first]"
                 }
                 lappend failures "$bench $where: $values"
             }
