@@ -17,8 +17,8 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=code5}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode0
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=40
 model=nfet_01v8_lvt
@@ -29,8 +29,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode0 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode0 lab=vss}
 T {40 units} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mmain0
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=40
 model=nfet_01v8_lvt
@@ -41,8 +41,8 @@ C {lab_pin.sym} 500 30 0 0 {name=l3_Mmain0 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Mmain0 lab=vss}
 T {40 units, 1:1 with the diode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mextra0
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -133,8 +133,8 @@ C {lab_pin.sym} 1940 290 0 0 {name=l3_Minv0_n lab=vss}
 C {lab_pin.sym} 1940 260 0 0 {name=l4_Minv0_n lab=vss}
 T {minimum inverter} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdiode1
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=59
 model=pfet_01v8
@@ -145,8 +145,8 @@ C {lab_pin.sym} 20 490 0 0 {name=l3_Mdiode1 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l4_Mdiode1 lab=vdd}
 T {59 units} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 520 0 0 {name=Mmain1
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=59
 model=pfet_01v8
@@ -157,8 +157,8 @@ C {lab_pin.sym} 500 490 0 0 {name=l3_Mmain1 lab=vdd}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Mmain1 lab=vdd}
 T {59 units, 1:1 with the diode} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=Mextra1
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=3
 model=pfet_01v8
@@ -249,8 +249,8 @@ C {lab_pin.sym} 1940 810 0 0 {name=l3_Minv1_n lab=vss}
 C {lab_pin.sym} 1940 780 0 0 {name=l4_Minv1_n lab=vss}
 T {minimum inverter} 1860 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=Mdiode2
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=48
 model=nfet_01v8_lvt
@@ -261,8 +261,8 @@ C {lab_pin.sym} 20 1070 0 0 {name=l3_Mdiode2 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l4_Mdiode2 lab=vss}
 T {48 units} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1040 0 0 {name=Mmain2
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=48
 model=nfet_01v8_lvt
@@ -273,8 +273,8 @@ C {lab_pin.sym} 500 1070 0 0 {name=l3_Mmain2 lab=vss}
 C {lab_pin.sym} 500 1040 0 0 {name=l4_Mmain2 lab=vss}
 T {48 units, 1:1 with the diode} 420 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=Mextra2
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=5
 model=nfet_01v8_lvt
@@ -365,8 +365,8 @@ C {lab_pin.sym} 1940 1330 0 0 {name=l3_Minv2_n lab=vss}
 C {lab_pin.sym} 1940 1300 0 0 {name=l4_Minv2_n lab=vss}
 T {minimum inverter} 1860 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=Mdiode3
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=32
 model=pfet_01v8
@@ -377,8 +377,8 @@ C {lab_pin.sym} 20 1530 0 0 {name=l3_Mdiode3 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l4_Mdiode3 lab=vdd}
 T {32 units} -60 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1560 0 0 {name=Mmain3
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=32
 model=pfet_01v8
@@ -389,8 +389,8 @@ C {lab_pin.sym} 500 1530 0 0 {name=l3_Mmain3 lab=vdd}
 C {lab_pin.sym} 500 1560 0 0 {name=l4_Mmain3 lab=vdd}
 T {32 units, 1:1 with the diode} 420 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1560 0 0 {name=Mextra3
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=7
 model=pfet_01v8
@@ -481,8 +481,8 @@ C {lab_pin.sym} 1940 1850 0 0 {name=l3_Minv3_n lab=vss}
 C {lab_pin.sym} 1940 1820 0 0 {name=l4_Minv3_n lab=vss}
 T {minimum inverter} 1860 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2080 0 0 {name=Mdiode4
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=33
 model=nfet_01v8_lvt
@@ -493,8 +493,8 @@ C {lab_pin.sym} 20 2110 0 0 {name=l3_Mdiode4 lab=vss}
 C {lab_pin.sym} 20 2080 0 0 {name=l4_Mdiode4 lab=vss}
 T {33 units} -60 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2080 0 0 {name=Mmain4
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=33
 model=nfet_01v8_lvt
@@ -505,8 +505,8 @@ C {lab_pin.sym} 500 2110 0 0 {name=l3_Mmain4 lab=vss}
 C {lab_pin.sym} 500 2080 0 0 {name=l4_Mmain4 lab=vss}
 T {33 units, 1:1 with the diode} 420 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2080 0 0 {name=Mextra4
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=16
 model=nfet_01v8_lvt
@@ -597,8 +597,8 @@ C {lab_pin.sym} 1940 2370 0 0 {name=l3_Minv4_n lab=vss}
 C {lab_pin.sym} 1940 2340 0 0 {name=l4_Minv4_n lab=vss}
 T {minimum inverter} 1860 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mdiode5
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=49
 model=pfet_01v8
@@ -609,8 +609,8 @@ C {lab_pin.sym} 20 2570 0 0 {name=l3_Mdiode5 lab=vdd}
 C {lab_pin.sym} 20 2600 0 0 {name=l4_Mdiode5 lab=vdd}
 T {49 units} -60 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 2600 0 0 {name=Mmain5
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=49
 model=pfet_01v8
@@ -621,8 +621,8 @@ C {lab_pin.sym} 500 2570 0 0 {name=l3_Mmain5 lab=vdd}
 C {lab_pin.sym} 500 2600 0 0 {name=l4_Mmain5 lab=vdd}
 T {49 units, 1:1 with the diode} 420 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2600 0 0 {name=Mextra5
-W=1
-L=4
+W=4
+L=16
 nf=1
 mult=59
 model=pfet_01v8
@@ -713,8 +713,8 @@ C {lab_pin.sym} 1940 2890 0 0 {name=l3_Minv5_n lab=vss}
 C {lab_pin.sym} 1940 2860 0 0 {name=l4_Minv5_n lab=vss}
 T {minimum inverter} 1860 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3120 0 0 {name=Mtap
-W=0.5
-L=4
+W=2
+L=16
 nf=1
 mult=4
 model=nfet_01v8_lvt
@@ -725,8 +725,8 @@ C {lab_pin.sym} 20 3150 0 0 {name=l3_Mtap lab=vss}
 C {lab_pin.sym} 20 3120 0 0 {name=l4_Mtap lab=vss}
 T {a tenth of Mdiode0} -60 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 3120 0 0 {name=Mpcas
-W=1
-L=4
+W=4
+L=16
 nf=1
 model=pfet_01v8
 spiceprefix=X}
@@ -736,8 +736,8 @@ C {lab_pin.sym} 500 3090 0 0 {name=l3_Mpcas lab=vdd}
 C {lab_pin.sym} 500 3120 0 0 {name=l4_Mpcas lab=vdd}
 T {one PMOS unit, sets the mirrors' VSD} 420 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 3120 0 0 {name=Mcopy
-W=1
-L=4
+W=4
+L=16
 nf=1
 model=pfet_01v8
 spiceprefix=X}
