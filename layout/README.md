@@ -56,4 +56,4 @@ The channel holds about 70 tracks, and the rows are not folded, so the core is a
 
 ## Extraction for simulation
 
-`extract.tcl` extracts the flattened core from build/core.gds in Magic, capacitance only, as the sign-off does, and writes build/core_extracted.spice, which the filter's benches simulate. Magic gives one device a finger, 753 in all, which makes a test-mode count take about 12 minutes of CPU. The script merges the fingers that share gate, bulk, drain-source pair and size into one device with their total width as nf fingers, as the schematic writes them, and sums their junction areas and perimeters. That leaves 88 transistors beside the MIM units and all 562 wiring capacitors. On the tt corner at code 36 the ac bench gives 19.983 MHz on both netlists, and the osc count reads 236 on both, in 2.5 minutes instead of 12 (`signoff sim` of ac and osc, tt, commit de60908). One case differs. At the fast corner, code 20, the test pair is so strong that the oscillation sits on the edge between a large relaxation and a latch: the finger-by-finger netlist relaxes and counts 47.1% below f0, while the merged one latches v2 at 1.5 V and never counts (`signoff sim` of osc at fast, code 20, on commit 736cdd8 with and without the `extracted` key). Both miss, and the open list carries the case.
+`extract.tcl` extracts the flattened core from build/core.gds in Magic, capacitance only, as the sign-off does, and writes build/core_extracted.spice, which the filter's benches simulate. Magic gives one device a finger, 753 in all, which makes a test-mode count take about 12 minutes of CPU. The script merges the fingers that share gate, bulk, drain-source pair and size into one device with their total width as nf fingers, as the schematic writes them, and sums their junction areas and perimeters. That leaves 88 transistors beside the MIM units and all 562 wiring capacitors. On the tt corner at code 36 the ac bench gives 19.983 MHz on both netlists, and the osc count reads 236 on both, in 2.5 minutes instead of 12 (`signoff sim` of ac and osc, tt, commit de60908). One case differs. At the fast corner, code 20, the test pair is so strong that the oscillation sits on the edge between a large relaxation and a latch: the finger-by-finger netlist relaxes and counts 47.1% below f0, while the merged one latches v2 at 1.5 V and never counts (`signoff sim` of osc at fast, code 20, on commit 736cdd8 with and without the `extracted` key). With the DAC's larger units (commit 58cca60) the merged netlist relaxes too, at 49.5% below f0. The case sits on that edge in either netlist, so it misses in both, and the open list carries it.
