@@ -2,15 +2,11 @@
 # Two-count trim as the production tester runs it, then f0 at the chosen code over temperature and supply.
 
 source [file join [pwd] benches tester.tcl]
+source [file join $root benches trim_fit.tcl]
 
 set target 20e6
 set nominal 36
 set tester_conditions ".temp 27\n.param vdd=1.8"
-
-# DAC current table, I(0) = 1
-proc current {code} {
-    return [expr {pow(1.025, $code)}]
-}
 
 bench {
     # counts at the nominal code and at 16 codes to the side of the target
@@ -35,24 +31,11 @@ bench {
     set frequency($second) [dict get $counted frequency]
     puts "count_code$second = [dict get $counted count]"
 
-    # f0^2 = A + B*I(code) through both counts, then the code nearest the target
-    lassign [lsort -integer [list $nominal $second]] low high
-    set slope [expr {($frequency($high)**2 - $frequency($low)**2) / ([current $high] - [current $low])}]
-    set offset [expr {$frequency($low)**2 - $slope * [current $low]}]
-    set best -1
-    for {set code 0} {$code < 64} {incr code} {
-        set square [expr {$offset + $slope * [current $code]}]
-        if {$square <= 0} continue
-        set miss [expr {abs(sqrt($square) - $target)}]
-        if {$best < 0 || $miss < $best_miss} {
-            set best $code
-            set best_miss $miss
-        }
-    }
-    if {$best < 0} {
+    set fit [trim_fit $nominal $frequency($nominal) $second $frequency($second) $target]
+    if {[llength $fit] == 0} {
         error "the fit predicts no positive f0 at any code"
     }
-    set predicted [expr {sqrt($offset + $slope * [current $best])}]
+    lassign $fit best predicted
     puts "code = $best"
     puts "predicted_mhz = [expr {$predicted / 1e6}]"
 

@@ -13,10 +13,7 @@ for {set tenth 160} {$tenth <= 240} {incr tenth 5} {
 set nominal 36
 set gate_s 6.4e-6
 
-# DAC current table, I(0) = 1, as the trim bench uses it
-proc current {code} {
-    return [expr {pow(1.025, $code)}]
-}
+source [file join benches trim_fit.tcl]
 
 # the stand-in for a count: both edges of the model's f0 over the gate, rounded down
 proc count {frequency} {
@@ -73,18 +70,10 @@ foreach corner $corners {
         set measured($nominal) [expr {$first / (2 * $gate_s)}]
         set measured($second_code) [expr {$second / (2 * $gate_s)}]
 
-        lassign [lsort -integer [list $nominal $second_code]] low high
-        set slope [expr {($measured($high) ** 2 - $measured($low) ** 2) / ([current $high] - [current $low])}]
-        set offset [expr {$measured($low) ** 2 - $slope * [current $low]}]
-        set best -1
-        for {set code 0} {$code < 64} {incr code} {
-            set square [expr {$offset + $slope * [current $code]}]
-            if {$square <= 0} continue
-            set miss [expr {abs(sqrt($square) - $target_hz)}]
-            if {$best < 0 || $miss < $best_miss} {
-                set best $code
-                set best_miss $miss
-            }
+        set fit [trim_fit $nominal $measured($nominal) $second_code $measured($second_code) $target_hz]
+        lassign $fit best predicted
+        if {[llength $fit] == 0} {
+            set best -1
         }
 
         # the code that the model itself puts nearest the target, for comparison
@@ -98,7 +87,6 @@ foreach corner $corners {
             lappend lines "| $target | $first, $second at $second_code | none | the fit predicts no positive f0 | | failed | $ideal ([format %.3f [expr {$frequency($ideal) / 1e6}]]) |"
             continue
         }
-        set predicted [expr {sqrt($offset + $slope * [current $best])}]
         set error [expr {100.0 * ($frequency($best) / $target_hz - 1)}]
         if {abs($error) > abs($worst)} {
             set worst $error
