@@ -1,8 +1,8 @@
 # The tester's fit, shared by the trim bench and the trim sweep on the model
 
-# DAC current table, I(0) = 1
+# DAC current table, I(0) = 1, 42/41 a code as the DAC's bits are drawn
 proc current {code} {
-    return [expr {pow(1.025, $code)}]
+    return [expr {pow(42.0 / 41.0, $code)}]
 }
 
 # f0^2 = A + B*I(code) through two counts, then the code nearest the target: the

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dac: 6-bit exponential current DAC, 1.025 per code} -400 -140 0 0 0.5 0.5 {}
+T {dac: 6-bit exponential current DAC, 42/41 (1.0244) per code} -400 -140 0 0 0.5 0.5 {}
 T {Typed out by xschem/draw.tcl from xschem/blocks/dac.tcl. Edit that file, not this one.} -400 -100 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=iin}
 C {opin.sym} -400 40 0 0 {name=p2 lab=iout}
@@ -20,26 +20,26 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mdiode0
 W=2
 L=16
 nf=1
-mult=40
+mult=41
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_Mdiode0 lab=diode0}
 C {lab_pin.sym} -20 0 0 1 {name=l2_Mdiode0 lab=iin}
 C {lab_pin.sym} 20 30 0 0 {name=l3_Mdiode0 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4_Mdiode0 lab=vss}
-T {40 units} -60 60 0 0 0.2 0.2 {}
+T {41 units} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=Mmain0
 W=2
 L=16
 nf=1
-mult=40
+mult=41
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l1_Mmain0 lab=out0}
 C {lab_pin.sym} 460 0 0 1 {name=l2_Mmain0 lab=iin}
 C {lab_pin.sym} 500 30 0 0 {name=l3_Mmain0 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l4_Mmain0 lab=vss}
-T {40 units, 1:1 with the diode} 420 60 0 0 0.2 0.2 {}
+T {41 units, 1:1 with the diode} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mextra0
 W=2
 L=16
@@ -51,12 +51,12 @@ C {lab_pin.sym} 980 -30 0 0 {name=l1_Mextra0 lab=xout0}
 C {lab_pin.sym} 940 0 0 1 {name=l2_Mextra0 lab=extra0}
 C {lab_pin.sym} 980 30 0 0 {name=l3_Mextra0 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mextra0 lab=vss}
-T {1 more units, 1.02500 when on} 900 60 0 0 0.2 0.2 {}
+T {1 more units, 1.02439 when on} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=Mcasd0
 W=1
 L=2
 nf=1
-mult=40
+mult=41
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l1_Mcasd0 lab=iin}
@@ -68,7 +68,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=Mcaso0
 W=1
 L=2
 nf=1
-mult=40
+mult=41
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l1_Mcaso0 lab=p1}
@@ -136,26 +136,26 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mdiode1
 W=4
 L=16
 nf=1
-mult=59
+mult=61
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l1_Mdiode1 lab=diode1}
 C {lab_pin.sym} -20 520 0 1 {name=l2_Mdiode1 lab=p1}
 C {lab_pin.sym} 20 490 0 0 {name=l3_Mdiode1 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l4_Mdiode1 lab=vdd}
-T {59 units} -60 580 0 0 0.2 0.2 {}
+T {61 units} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 520 0 0 {name=Mmain1
 W=4
 L=16
 nf=1
-mult=59
+mult=61
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 550 0 0 {name=l1_Mmain1 lab=out1}
 C {lab_pin.sym} 460 520 0 1 {name=l2_Mmain1 lab=p1}
 C {lab_pin.sym} 500 490 0 0 {name=l3_Mmain1 lab=vdd}
 C {lab_pin.sym} 500 520 0 0 {name=l4_Mmain1 lab=vdd}
-T {59 units, 1:1 with the diode} 420 580 0 0 0.2 0.2 {}
+T {61 units, 1:1 with the diode} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 520 0 0 {name=Mextra1
 W=4
 L=16
@@ -167,12 +167,12 @@ C {lab_pin.sym} 980 550 0 0 {name=l1_Mextra1 lab=xout1}
 C {lab_pin.sym} 940 520 0 1 {name=l2_Mextra1 lab=extra1}
 C {lab_pin.sym} 980 490 0 0 {name=l3_Mextra1 lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l4_Mextra1 lab=vdd}
-T {3 more units, 1.05085 when on} 900 580 0 0 0.2 0.2 {}
+T {3 more units, 1.04918 when on} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 520 0 0 {name=Mcasd1
 W=2
 L=2
 nf=1
-mult=59
+mult=61
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 550 0 0 {name=l1_Mcasd1 lab=p1}
@@ -184,7 +184,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 520 0 0 {name=Mcaso1
 W=2
 L=2
 nf=1
-mult=59
+mult=61
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 550 0 0 {name=l1_Mcaso1 lab=n2}
@@ -252,43 +252,43 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=Mdiode2
 W=2
 L=16
 nf=1
-mult=48
+mult=79
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l1_Mdiode2 lab=diode2}
 C {lab_pin.sym} -20 1040 0 1 {name=l2_Mdiode2 lab=n2}
 C {lab_pin.sym} 20 1070 0 0 {name=l3_Mdiode2 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l4_Mdiode2 lab=vss}
-T {48 units} -60 1100 0 0 0.2 0.2 {}
+T {79 units} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1040 0 0 {name=Mmain2
 W=2
 L=16
 nf=1
-mult=48
+mult=79
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 1010 0 0 {name=l1_Mmain2 lab=out2}
 C {lab_pin.sym} 460 1040 0 1 {name=l2_Mmain2 lab=n2}
 C {lab_pin.sym} 500 1070 0 0 {name=l3_Mmain2 lab=vss}
 C {lab_pin.sym} 500 1040 0 0 {name=l4_Mmain2 lab=vss}
-T {48 units, 1:1 with the diode} 420 1100 0 0 0.2 0.2 {}
+T {79 units, 1:1 with the diode} 420 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=Mextra2
 W=2
 L=16
 nf=1
-mult=5
+mult=8
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 980 1010 0 0 {name=l1_Mextra2 lab=xout2}
 C {lab_pin.sym} 940 1040 0 1 {name=l2_Mextra2 lab=extra2}
 C {lab_pin.sym} 980 1070 0 0 {name=l3_Mextra2 lab=vss}
 C {lab_pin.sym} 980 1040 0 0 {name=l4_Mextra2 lab=vss}
-T {5 more units, 1.10417 when on} 900 1100 0 0 0.2 0.2 {}
+T {8 more units, 1.10127 when on} 900 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mcasd2
 W=1
 L=2
 nf=1
-mult=48
+mult=79
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 1010 0 0 {name=l1_Mcasd2 lab=n2}
@@ -300,7 +300,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mcaso2
 W=1
 L=2
 nf=1
-mult=48
+mult=79
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 1010 0 0 {name=l1_Mcaso2 lab=p3}
@@ -312,7 +312,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mcasx2
 W=1
 L=2
 nf=1
-mult=5
+mult=8
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l1_Mcasx2 lab=p3}
@@ -368,43 +368,43 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=Mdiode3
 W=4
 L=16
 nf=1
-mult=32
+mult=47
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l1_Mdiode3 lab=diode3}
 C {lab_pin.sym} -20 1560 0 1 {name=l2_Mdiode3 lab=p3}
 C {lab_pin.sym} 20 1530 0 0 {name=l3_Mdiode3 lab=vdd}
 C {lab_pin.sym} 20 1560 0 0 {name=l4_Mdiode3 lab=vdd}
-T {32 units} -60 1620 0 0 0.2 0.2 {}
+T {47 units} -60 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1560 0 0 {name=Mmain3
 W=4
 L=16
 nf=1
-mult=32
+mult=47
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 1590 0 0 {name=l1_Mmain3 lab=out3}
 C {lab_pin.sym} 460 1560 0 1 {name=l2_Mmain3 lab=p3}
 C {lab_pin.sym} 500 1530 0 0 {name=l3_Mmain3 lab=vdd}
 C {lab_pin.sym} 500 1560 0 0 {name=l4_Mmain3 lab=vdd}
-T {32 units, 1:1 with the diode} 420 1620 0 0 0.2 0.2 {}
+T {47 units, 1:1 with the diode} 420 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1560 0 0 {name=Mextra3
 W=4
 L=16
 nf=1
-mult=7
+mult=10
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 1590 0 0 {name=l1_Mextra3 lab=xout3}
 C {lab_pin.sym} 940 1560 0 1 {name=l2_Mextra3 lab=extra3}
 C {lab_pin.sym} 980 1530 0 0 {name=l3_Mextra3 lab=vdd}
 C {lab_pin.sym} 980 1560 0 0 {name=l4_Mextra3 lab=vdd}
-T {7 more units, 1.21875 when on} 900 1620 0 0 0.2 0.2 {}
+T {10 more units, 1.21277 when on} 900 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=Mcasd3
 W=2
 L=2
 nf=1
-mult=32
+mult=47
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 1590 0 0 {name=l1_Mcasd3 lab=p3}
@@ -416,7 +416,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1560 0 0 {name=Mcaso3
 W=2
 L=2
 nf=1
-mult=32
+mult=47
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 1590 0 0 {name=l1_Mcaso3 lab=n4}
@@ -428,7 +428,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=Mcasx3
 W=2
 L=2
 nf=1
-mult=7
+mult=10
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l1_Mcasx3 lab=n4}
@@ -484,26 +484,26 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2080 0 0 {name=Mdiode4
 W=2
 L=16
 nf=1
-mult=33
+mult=34
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l1_Mdiode4 lab=diode4}
 C {lab_pin.sym} -20 2080 0 1 {name=l2_Mdiode4 lab=n4}
 C {lab_pin.sym} 20 2110 0 0 {name=l3_Mdiode4 lab=vss}
 C {lab_pin.sym} 20 2080 0 0 {name=l4_Mdiode4 lab=vss}
-T {33 units} -60 2140 0 0 0.2 0.2 {}
+T {34 units} -60 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2080 0 0 {name=Mmain4
 W=2
 L=16
 nf=1
-mult=33
+mult=34
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 500 2050 0 0 {name=l1_Mmain4 lab=out4}
 C {lab_pin.sym} 460 2080 0 1 {name=l2_Mmain4 lab=n4}
 C {lab_pin.sym} 500 2110 0 0 {name=l3_Mmain4 lab=vss}
 C {lab_pin.sym} 500 2080 0 0 {name=l4_Mmain4 lab=vss}
-T {33 units, 1:1 with the diode} 420 2140 0 0 0.2 0.2 {}
+T {34 units, 1:1 with the diode} 420 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2080 0 0 {name=Mextra4
 W=2
 L=16
@@ -515,12 +515,12 @@ C {lab_pin.sym} 980 2050 0 0 {name=l1_Mextra4 lab=xout4}
 C {lab_pin.sym} 940 2080 0 1 {name=l2_Mextra4 lab=extra4}
 C {lab_pin.sym} 980 2110 0 0 {name=l3_Mextra4 lab=vss}
 C {lab_pin.sym} 980 2080 0 0 {name=l4_Mextra4 lab=vss}
-T {16 more units, 1.48485 when on} 900 2140 0 0 0.2 0.2 {}
+T {16 more units, 1.47059 when on} 900 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2080 0 0 {name=Mcasd4
 W=1
 L=2
 nf=1
-mult=33
+mult=34
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 2050 0 0 {name=l1_Mcasd4 lab=n4}
@@ -532,7 +532,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2080 0 0 {name=Mcaso4
 W=1
 L=2
 nf=1
-mult=33
+mult=34
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 2050 0 0 {name=l1_Mcaso4 lab=p5}
@@ -600,43 +600,43 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mdiode5
 W=4
 L=16
 nf=1
-mult=49
+mult=37
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 0 {name=l1_Mdiode5 lab=diode5}
 C {lab_pin.sym} -20 2600 0 1 {name=l2_Mdiode5 lab=p5}
 C {lab_pin.sym} 20 2570 0 0 {name=l3_Mdiode5 lab=vdd}
 C {lab_pin.sym} 20 2600 0 0 {name=l4_Mdiode5 lab=vdd}
-T {49 units} -60 2660 0 0 0.2 0.2 {}
+T {37 units} -60 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 2600 0 0 {name=Mmain5
 W=4
 L=16
 nf=1
-mult=49
+mult=37
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 500 2630 0 0 {name=l1_Mmain5 lab=out5}
 C {lab_pin.sym} 460 2600 0 1 {name=l2_Mmain5 lab=p5}
 C {lab_pin.sym} 500 2570 0 0 {name=l3_Mmain5 lab=vdd}
 C {lab_pin.sym} 500 2600 0 0 {name=l4_Mmain5 lab=vdd}
-T {49 units, 1:1 with the diode} 420 2660 0 0 0.2 0.2 {}
+T {37 units, 1:1 with the diode} 420 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2600 0 0 {name=Mextra5
 W=4
 L=16
 nf=1
-mult=59
+mult=43
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 980 2630 0 0 {name=l1_Mextra5 lab=xout5}
 C {lab_pin.sym} 940 2600 0 1 {name=l2_Mextra5 lab=extra5}
 C {lab_pin.sym} 980 2570 0 0 {name=l3_Mextra5 lab=vdd}
 C {lab_pin.sym} 980 2600 0 0 {name=l4_Mextra5 lab=vdd}
-T {59 more units, 2.20408 when on} 900 2660 0 0 0.2 0.2 {}
+T {43 more units, 2.16216 when on} 900 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2600 0 0 {name=Mcasd5
 W=2
 L=2
 nf=1
-mult=49
+mult=37
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 2630 0 0 {name=l1_Mcasd5 lab=p5}
@@ -648,7 +648,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 2600 0 0 {name=Mcaso5
 W=2
 L=2
 nf=1
-mult=49
+mult=37
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1940 2630 0 0 {name=l1_Mcaso5 lab=iout}
@@ -660,7 +660,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2860 0 0 {name=Mcasx5
 W=2
 L=2
 nf=1
-mult=59
+mult=43
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 0 {name=l1_Mcasx5 lab=iout}

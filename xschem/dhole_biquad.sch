@@ -36,7 +36,7 @@ C {lab_pin.sym} 400 110 0 1 {name=l7_xdac lab=code4}
 C {lab_pin.sym} 400 130 0 1 {name=l8_xdac lab=code5}
 C {lab_pin.sym} 560 30 0 0 {name=l9_xdac lab=vdd}
 C {lab_pin.sym} 560 50 0 0 {name=l10_xdac lab=vss}
-T {1.025 per code} 420 60 0 0 0.2 0.2 {}
+T {42/41 per code} 420 60 0 0 0.2 0.2 {}
 C {core.sym} 960 0 0 0 {name=xcore}
 C {lab_pin.sym} 880 10 0 1 {name=l1_xcore lab=vin}
 C {lab_pin.sym} 880 30 0 1 {name=l2_xcore lab=vcm}

@@ -34,14 +34,14 @@ let iout_ua = iout * 1e6
 let table = iout / iout[36]
 print iout_ua table
 
-* steps against the 2.5% of the fit's table
+* steps against the 2.439% (42/41) of the fit's table
 let step_pct = (iout[1,63] / iout[0,62] - 1) * 100
-let step_error_pct = step_pct - 2.5
+let step_error_pct = step_pct - 2.439
 print step_pct step_error_pct
 let step_max = vecmax(step_pct)
 let step_min = vecmin(step_pct)
 let ratio = iout[63] / iout[0]
-let ratio_error_pct = (ratio / 4.7405 - 1) * 100
+let ratio_error_pct = (ratio / 4.5638 - 1) * 100
 let iout0_ua = iout[0] * 1e6
 let iout36_ua = iout[36] * 1e6
 let iout63_ua = iout[63] * 1e6

@@ -63,7 +63,7 @@ for {set unit 0} {$unit < $segments} {incr unit} {
 }
 
 # outputs, cascoded like Mp2
-pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp2, 5.7 uA to the DAC"
+pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24.5 L 9 nf 2} "Mp2 and 2%, 5.8 uA to the DAC, so that code 36 gives 20 MHz with the DAC's 42/41 step"
 pfet MREFc pfet_01v8_lvt {D iref G pcas S r1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
 pfet Mfol pfet_01v8_lvt {D f1 G b S vdd B vdd} {W 19.2 L 9 nf 2} "0.8 of Mp2, keeps the follower sink saturated at fast"
 pfet Mfolc pfet_01v8_lvt {D ifol G pcas S f1 B vdd} {W 8 L 1 nf 2} "as Mp2c"

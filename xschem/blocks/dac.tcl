@@ -1,4 +1,4 @@
-block dac "6-bit exponential current DAC, 1.025 per code"
+block dac "6-bit exponential current DAC, 42/41 (1.0244) per code"
 
 pin iin in
 pin iout out
@@ -63,13 +63,16 @@ proc bit {index type gate next units extra} {
     nfet Minv${index}_n nfet_01v8 [list D code${index}_b G code$index S vss B vss] {W 0.42 L 0.15 nf 1} "minimum inverter"
 }
 
-# bits, whole-unit ratios for 1.025, 1.0506, 1.1038, 1.2184, 1.4845 and 2.2038
-bit 0 n iin p1 40 1
-bit 1 p p1 n2 59 3
-bit 2 n n2 p3 48 5
-bit 3 p p3 n4 32 7
-bit 4 n n4 p5 33 16
-bit 5 p p5 iout 49 59
+# bits, whole-unit ratios for b^(2^i) with b = 42/41: 1.02439, 1.04938, 1.10119,
+# 1.21262, 1.47044 and 2.16219, each within 0.02%. A step of 1.025 gave 2.0% f0 steps
+# at slow, -40 C and the lowest codes, where gm grows as about I^0.8; b = 42/41 keeps
+# them near 1.95% and still spans more than 30% above code 36 at fast.
+bit 0 n iin p1 41 1
+bit 1 p p1 n2 61 3
+bit 2 n n2 p3 79 8
+bit 3 p p3 n4 47 10
+bit 4 n n4 p5 34 16
+bit 5 p p5 iout 37 43
 
 # cascode bias, fed from the input so that it cannot lock at zero
 lassign $unit_n width length

@@ -14,7 +14,7 @@ pin test_en in
 pin clk_out out
 
 sub xbias bias {iref iref ifol ifol vcm vcm vdd vdd vss vss} "constant-gm reference"
-sub xdac dac {iin iref iout ibias code0 code0 code1 code1 code2 code2 code3 code3 code4 code4 code5 code5 vdd vdd vss vss} "1.025 per code"
+sub xdac dac {iin iref iout ibias code0 code0 code1 code1 code2 code2 code3 code3 code4 code4 code5 code5 vdd vdd vss vss} "42/41 per code"
 sub xcore core {vin vin vcm vcm ibias ibias test_en test_en v2 v2 vdd vdd vss vss} "OTA, C1, C2, test pair"
 sub xfol follower {in v2 out vout ibias ifol vdd vdd vss vss} "drives the 1 pF ADC sampler"
 sub xsq squarer {in vout en test_en out clk_out vdd vdd vss vss} "test-mode clock"

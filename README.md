@@ -7,7 +7,7 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
  vcm ──[TG]──┘      ▲                       ├─ stage b ──► v2 (C2 2 pF) ──► follower ──► vout (ADC, 1 pF)
                     └──────── v2 ◄──────────┘     ▲                           │
                                        test pair (test_en)                    └─[45 fF]─ squarer ──► clk_out ──► freq_counter
- bias (beta multiplier on res_high_po) ──► dac (code[5:0], 1.025 per code) ──► ibias ──► stage a, stage b, test pair
+ bias (beta multiplier on res_high_po) ──► dac (code[5:0], 42/41 per code) ──► ibias ──► stage a, stage b, test pair
 ```
 
 ## Results

@@ -16,4 +16,4 @@ Each attempt scaled both sides of every unit by the same factor, so W/L, the mir
 
 The last is kept. f0 at the nominal code, the passband gain, peaking and the bias start-up did not move (ac and startup at tt, slow and fast), since the ratios are whole units as before. The worst sample is within 0.03% of the limit, so a larger sample set may still find a part over 2%.
 
-The nominal run at the slow corner steps by 2.006% between codes 1 and 2, which is not a matching error. At slow and -40 C the stage runs near weak inversion at the lowest codes, where gm grows as about I^0.8, so the DAC's 2.5% step gives 2% of f0 there. That row stays open with its figure.
+The nominal run at the slow corner steps by 2.006% between codes 1 and 2, which is not a matching error. At slow and -40 C the stage runs near weak inversion at the lowest codes, where gm grows as about I^0.8, so the DAC's 2.5% step gives 2% of f0 there. That row was then closed with a smaller DAC step, see the note on the f0 step at slow and the lowest codes.
