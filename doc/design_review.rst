@@ -42,9 +42,9 @@ Findings on the plan
      - Built as planned. Results as in DR2.
    * - DR6
      - A plain or two-segment DAC fails the 2% step at slow, code 0, where the pair is in moderate inversion.
-     - Exponential DAC, six switched mirrors in cascade, 1.025 per code.
-     - dac_step, dac_span_low and dac_span_high from the model sweep; before that, a transistor run over the codes.
-     - The model sweep is not built yet. The dac block bench at tt gives current steps of 2.24 to 2.53% and a ratio of 4.48 from code 0 to 63 (4.74 planned), the upper half being slightly compressed.
+     - Exponential DAC, six switched mirrors in cascade, planned at 1.025 per code. Built at 42/41 (1.0244) per code, every bit a whole-unit ratio, since 1.025 gave f0 steps of 2.0% at slow, -40 C and the lowest codes, where the stage is near weak inversion (design failure note on the f0 step at slow).
+     - dac_step, dac_span_low, dac_span_high and dac_step_mismatch from the model sweep; the dac block bench over the codes.
+     - Largest f0 step 1.80% at tt, 1.94% at slow and 1.74% at fast, and 1.96% over ten tt samples; span 44.1, 47.1 and 41.5% below code 36 and 39.6, 47.6 and 31.5% above it (model bench in the CI run on commit ff9cafe), all met. The dac block bench at tt gives current steps of 2.418 to 2.468% and a ratio of 4.563 from code 0 to 63 (same circuit).
    * - DR7
      - Counting one edge quantises by 1% or more at slow, and a 9 us run can end before done.
      - Both clk_osc edges are counted, start rises 2.5 us after test_en, the run lasts 11 us and fails without done, and the clk_osc-domain flops reset asynchronously.
@@ -87,8 +87,8 @@ A second reading worked six more cases through the plan. Each held, and each is 
      - The vin gate's NMOS is an nfet_01v8_lvt, the test pair and the kick follow test_en after an RC delay of about 150 ns so the loop settles on vcm first, and every count run holds vin at 0 V behind 1 kOhm. Simulation also showed the vcm gate's native NMOS pulling vcm to 0 V in normal mode, so it became an nfet_01v8.
      - osc and trim count with vin at 0 V at every corner and all oscillate. The core block runs at slow gave the same frequency with vin open and at 0.9 V (before the model-behaviour fix noted under design failures).
    * - The trim bench retrimmed at each corner's temperature and supply, so a drifting part passed.
-     - The trim bench counts at 27 C and 1.8 V for each process corner, keeps that code, and reads f0 at the corner's own temperature and supply.
-     - f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Slow and fast miss and are open, see below.
+     - The trim bench counts at 27 C and 1.8 V for each process corner, keeps that code, and reads f0 at that code at 27 C and 1.8 V and at the four combinations of -40 and 85 C with 1.71 and 1.89 V (R2-6 of the second round).
+     - First cut: f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Now: 20.54 to 21.33 MHz at tt, 19.10 to 20.14 MHz at slow and 23.43 to 24.57 MHz at fast over the five readings (CI run on commit ff9cafe), missed at every corner and open.
    * - Peaking and trimmed f0 are set on the extracted core, but the ac and trim benches take the schematic.
      - The core is not drawn yet. Once it is, ac and trim must take its extracted netlist and fail when it is missing or older than the layout.
      - Built: the core is drawn, and ac, trim and every other filter bench simulate its extracted netlist (build/core_extracted.spice, made by ``make layout``).
@@ -110,7 +110,7 @@ The rows that miss are f0_trimmed at slow and fast and osc_frequency at slow. Th
 Second round
 ------------
 
-The second cut was read against the error budget for f0 after one trim, and seven faults were found between the parts. The fixes below are in the circuits, benches and layout. Figures come from the runs that the README's results name (``signoff run`` on commit 3ec1eeb, and ``signoff sim`` of hd3, osc and trim on commits 9333dd0 and b7f28bb, with the same circuits), with the core extracted, unless another run is named. Block runs name their bench and commit. Each repair had at most three recorded attempts, which the notes under design failures keep.
+The second cut was read against the error budget for f0 after one trim, and seven faults were found between the parts. The fixes below are in the circuits, benches and layout. Figures come from the run that the README's results name (``HOME= .ci/run`` in a clean clone of commit ff9cafe, which ran ``signoff run`` on signoff/biquad.toml and signoff/core.toml), with the core extracted and the other blocks as schematics, unless another run is named. Drift figures come from ``signoff sim signoff/biquad.toml ac`` with ``--at`` on the same commit, and the corner-closing runs from ``make corners`` on it. Block runs name their bench and commit. Each repair had at most three recorded attempts, which the notes under design failures keep.
 
 .. list-table::
    :header-rows: 1
@@ -124,28 +124,28 @@ The second cut was read against the error budget for f0 after one trim, and seve
    * - R2-1
      - With one gate synchroniser for both clk_osc edges, every total is even and one count is a whole period (1.17% at 13.4 MHz). A duty cycle away from 50% also widens one edge's time.
      - One synchroniser for each edge counter, as freq_counter was built. The squarer's inverters are sized for a 50% duty cycle (Mp1 3 um, Mp2 0.6 um), since the self-biased first inverter settled at the mean of its own output.
-     - The counter bench with a clock-phase sweep that must give odd totals; the osc bench's duty_pct at codes 20, 36 and 52 at every corner (row osc_duty).
-     - clk_out's duty cycle is 46.5 to 49.2% at tt, 52.0 to 54.3% at slow and 45.9 to 49.4% at fast over the three codes (osc), met, though two of the five tt mismatch samples read 43.4 and 44.1% at code 36. The counter bench's phase sweep at 19.87 MHz gives an odd total (255) and all 248 of its checks pass (``signoff sim signoff/biquad.toml counter`` on commit 51eda93).
+     - The counter bench (benches/counter) with a sweep of clk_osc's phase against clk_ref in 16 steps at 19.87 MHz, in which odd totals must occur; the osc bench's duty_pct at codes 20, 36 and 52 at every corner (row osc_duty).
+     - The counter bench's phase sweep gives totals of 254 and 255, odd ones among them, and all 248 of its checks pass (row counter_bench, 0 failures). clk_out's duty cycle is 46.5 to 49.2% at tt, 52.0 to 54.5% at slow and 45.8 to 49.4% at fast over the three codes, and 47.7 to 49.8% at code 36 over the five tt mismatch samples (osc), met. At code 63 at slow (corner-closing runs) it reads 55.16%, just outside, on the open list.
    * - R2-2
      - The delayed stage current lowers the -90 degree point and raises the oscillation by as much, so without the capacitor on v2 the count sits 2 to 3% high.
      - Cpad stays (220 fF, switched out in test mode), and the test pair's current now reaches v2 through a copy of stage b's output cascode (Msourcec), so its delay follows the stage's. The folded stage did not reach the 1.5 GHz effective pole (three attempts, design failure note on the stage delay).
      - ota_stage block bench (fp_effective); osc at codes 20, 36 and 52 at every corner (osc_frequency).
-     - fp_effective 0.57 GHz at tt, 0.60 at ss and 0.54 at ff, 27 C (ota_stage block bench, stage of commit 92615a6), missed. osc_frequency at codes 20, 36 and 52 reads -26.4, -7.7 and +0.3% at tt, -11.9, -1.9 and +1.4% at slow and -47.1, -17.1 and -1.3% at fast, missed (open). The test pair's negative conductance grows about as its current and the stage's Gm as I^0.6, so the amplitude and the count's error follow the code and the corner (design failure notes on the test-to-normal gap and on the count on the extracted core).
+     - fp_effective 0.57 GHz at tt, 0.60 at ss and 0.54 at ff, 27 C (ota_stage block bench, stage of commit 92615a6, unchanged since), missed. osc_frequency at codes 20, 36 and 52 reads -25.8, -8.1 and +0.2% at tt, -10.9, -1.7 and +1.3% at slow and -48.2, -17.7 and -2.2% at fast, missed (open). The test pair's negative conductance grows about as its current and the stage's Gm as I^0.6, so the amplitude and the count's error follow the code and the corner (design failure notes on the test-to-normal gap, on the count on the extracted core and on amplitude control of the test pair).
    * - R2-3
      - Exact constant-gm tracking of res_high_po gives +2.9% at -40 C, and neither a PTAT share nor the bias device's inversion level cancels it.
      - Block runs separated the current from the stage's Gm. The folded stage's Gm at a fixed current moves +15.2% and -9.6% from 27 C to -40 and 85 C (ota_stage block bench, tt), so the constant-gm current has to fall further when cold. A VGS/R share is now taken out of the beta multiplier's PMOS diode (Mq, Mqo, Rctat). In the kit's ngspice model the res_high_po contact head has no temperature coefficient, so the head share only dilutes the body's and was not used.
      - ac at tt, slow and fast with ``--at temp=-40,27,85 --at vdd=1.8``; the trim's readback at -40 and 85 C.
-     - f0 at code 36 against 27 C: +0.05% and -0.83% at tt, -1.26% and -0.09% at slow, +1.48% and -1.78% at fast (-40 and 85 C, commit b96ab5e). tt is within +-1.2%, slow at -40 C and fast are not (open).
+     - f0 at code 36 against 27 C: +0.12% and -0.78% at tt, -1.10% and -0.08% at slow, +1.48% and -1.68% at fast (-40 and 85 C). tt and slow are within +-1.2%, fast is not (open).
    * - R2-4
      - At an inversion coefficient of 10 at code 0 the tail has no room at code 63 at slow, and a fit through codes 16 and 48 misses by 0.7 to 1.5% in moderate inversion.
-     - The stage stays near an inversion coefficient of 1 at code 0 and 3 at code 36. The trim counts at the nominal code 36 and then at 20 or 52, on the side of 20 MHz that the first count shows. The DAC's steps follow the 1.025 table that the fit uses (every bit a whole-unit ratio).
-     - hd3 at slow, code 63, input common mode 0.85 V, printing the tails' VDS - VDSAT (make corners); the trim bench's prediction_error_pct (row trim_prediction); dac block bench.
-     - Tail margin 40 mV at slow, code 63, input common mode 0.85 V, against 0.1 V (headroom bench of signoff/corners.toml, run once with ``signoff sim --schematic`` on the circuit of commit 9333dd0), missed. DAC steps 2.43 to 2.52% at tt over 1.71 to 1.89 V, ratio 4.742 (dac block bench, commit 1c92e84). The trim's prediction error at the chosen code is -5.51% at tt, +0.94% at slow and -17.0% at fast, missed (open), because the count at code 20 is far below the -90 degree point.
+     - The stage stays near an inversion coefficient of 1 at code 0 and 3 at code 36. The trim counts at the nominal code 36 and then at 20 or 52, on the side of 20 MHz that the first count shows. The DAC's steps follow the table that the fit uses, now 42/41 a code (every bit a whole-unit ratio within 0.02%).
+     - hd3 at slow, code 63, input common mode 0.85 V, printing the tails' VDS - VDSAT (headroom bench, make corners); the trim bench's prediction_error_pct (row trim_prediction); the dac block bench; the trim on the model for targets of 16 to 24 MHz (make trim-sweep).
+     - Tail margin 41 mV at slow, code 63, input common mode 0.85 V, against 0.1 V (headroom bench of the corner-closing runs), missed. DAC steps 2.418 to 2.468% against the table's 2.439%, ratio 4.563 from code 0 to 63 (dac block bench, tt, circuit of commit ff9cafe). The trim's prediction error at the chosen code is -5.78% at tt, +0.63% at slow and -16.72% at fast, missed (open), because the count at code 20 is far below the -90 degree point. On the model, where a count is the -90 degree f0 rounded down to whole edges, the same fit predicts f0 at the chosen code within -0.18% (tt), -0.39% (slow) and -0.25% (fast) for the 20 MHz target, but by up to -0.54% at tt for targets of 22 to 23.5 MHz, and up to -0.53% at slow and +1.04% at fast for other targets (trim on the model, ``make trim-sweep`` on the circuit of commit ff9cafe). For 20 MHz the fit law and the code step are therefore not what misses on the transistors; across the trim range the fit law alone is short of +-0.4%.
    * - R2-5
      - The reference's output copies to the DAC and the follower were plain PMOS, so iref moved 1.2% over the supply.
      - Every copy of the beta multiplier is cascoded like its diode, the DAC's cascode gates hold a fixed drop from their rail, and the stage's mirrors are cascoded on both sides with cascode gates a fixed VSD or VDS from their own rail.
      - Bias and DAC alone over 1.71 to 1.89 V and -40 to 85 C (make corners); ac with ``--at vdd=1.71,1.8,1.89``; the trim's readback at 1.71 and 1.89 V.
-     - iref moves within +-0.05% over the supply at every corner (ac with ``--at vdd=1.71,1.8,1.89`` on commit 9333dd0), and the DAC output within +-0.06% (dac block bench, commit 739320e). f0 at code 36 moves -0.52% and +0.35% at tt, -0.63% and +0.50% at slow and -1.70% and +0.55% at fast from 1.8 V to 1.71 and 1.89 V (same ac run), against +-0.3%, missed. The stages' own share is -0.38% at slow, 1.71 V (core gap deck with a fixed bias current, commit 92615a6), missed, and the rest comes from the bias and DAC through the stages.
+     - iref moves within +-0.03% over the supply at every corner (ac with ``--at vdd=1.71,1.8,1.89``). f0 at code 36 moves -0.52% and +0.36% at tt (27 C), -0.64% and +0.51% at slow (-40 C) and -1.90% and +0.60% at fast (85 C) from 1.8 V to 1.71 and 1.89 V, and at 27 C -0.53% and +0.39% at slow and -0.62% and +0.37% at fast, against +-0.3%, missed (open). The stages' own share is -0.38% at slow, 1.71 V (core gap deck with a fixed bias current, commit 92615a6), missed, and the rest comes from the bias and DAC through the stages. Over an input common mode of 0.85 to 0.95 V, f0 at code 36 at slow moves -0.11% and +0.15% from 0.9 V (corner-closing runs), within the +-0.2% target; tt and fast were not run with another common mode.
    * - R2-6
      - Extraction is C only, so series resistance on v1 and v2 is not simulated. 26 Ohm in series with C1 acts as a 1.5 GHz pole.
      - v1 and v2 run on 3.6 um wide tracks with 3 um stubs and straps. The layout script computes the resistance from its own geometry and the kit's sheet and via resistances.
@@ -157,4 +157,9 @@ The second cut was read against the error budget for f0 after one trim, and seve
      - None needed.
      - No change to the design.
 
-Also measured for the second cut: sigma(iref) over the ten tt samples is 2.1% (5.61 to 6.06 uA) against the 2% target (the subtracted temperature share raised it from 1.1%, design failure note on the bias temperature), and the trim's reach at slow and fast with ten samples each is judged by the rows trim_reach_high and trim_reach_low (f0 at code 61 at slow 22.13 to 24.17 MHz and f0 at code 2 at fast 13.83 to 15.73 MHz, both met).
+Also measured for the second cut: sigma(iref) over the ten tt samples is 2.09% (5.72 to 6.18 uA, the ac bench's mismatch runs) against the 2% target (the subtracted temperature share raised it from 1.1%, design failure note on the bias temperature), and the trim's reach at slow and fast with ten samples each is judged by the rows trim_reach_high and trim_reach_low (f0 at code 61 at slow at least 24.58 MHz and f0 at code 2 at fast at most 16.65 MHz over the samples, both met).
+
+The model, the counter and its flow
+-----------------------------------
+
+The rows on the Verilog-A model, the counter's own bench and its flow are judged in the same CI run. model_agreement is within -0.10% at every corner (codes 0, 36 and 63), the counter bench and the reset test find no failed check and no unknown output (rows counter_bench and counter_reset), and the counter routes on sky130hd with no DRC violation and a worst slack of 0.411 ns at the slow corner and 0.124 ns at the fast one, both hold (rows flow_violations, flow_slack_slow and flow_slack_fast). Four planted faults are caught: the beta multiplier's start-up device with its gate on the mirror gate in place of the sense node (startup_time), one C2 unit left unconnected in the core's script (the core's lvs), bit 3 of the DAC with 12 extra units in place of 10 (dac_step), and the falling-edge counter's synchroniser clocked on the rising edge (counter_bench).

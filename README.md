@@ -12,45 +12,45 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
 
 ## Results
 
-The core is drawn and extracted, and every bench simulates its extracted netlist with the other blocks on their schematics. `signoff run signoff/core.toml` passes (zero DRC errors, LVS match, core f0 19.80 MHz at tt) on commit 9333dd0. The filter's rows are below. The figures come from `signoff run signoff/biquad.toml` on commit 3ec1eeb and, for hd3, osc and trim, from `signoff sim signoff/biquad.toml` of those benches at tt, slow and fast on commits 9333dd0 and b7f28bb, whose circuits are the same; the dhole-biquad datasheet under doc says why and gives the trim's readings.
+The core is drawn and extracted, and every filter bench simulates its extracted netlist with the other blocks on their schematics. The figures below all come from one run: `HOME= .ci/run` in a clean clone of commit ff9cafe (2026-12-25), which ran `signoff run signoff/biquad.toml`, ending SIGNOFF OPEN, and `signoff run signoff/core.toml`, ending SIGNOFF PASS (zero DRC errors, LVS match, core f0 19.81 MHz at tt). The table is printed by `python3 tools/results_table.py` from that run, and the dhole-biquad datasheet under doc comes from the same run. The From column is what the sign-off reports: "schematic" for the analog rows, since the bias, DAC, follower and squarer are not drawn, though the core inside them is extracted.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| f0_typical | 19.2 to 20.8 MHz | 19.98 |  |  | met |
-| passband_gain | -3 to 1 dB | -1.791 | -1.67 | -2.027 | met |
-| peaking | at most 0.5 dB | 0.1418 | 0.009268 | 0.3717 | met |
-| peaking_mismatch | at most 0.5 dB | 0.2712, worst of 10 samples at tt |  |  | met |
-| f0_untrimmed | none (MHz) | 19.98 | 16.01 | 24.59 | reported (stretch row) |
-| f0_trimmed | 19.2 to 20.8 MHz | 20.56 to 21.35 | 19.11 to 20.18 | 23.2 to 24.21 | missed, open |
-| f3db_trimmed | none (MHz) | 25.39 to 26.26 | 23.16 to 23.91 | 30 to 30.94 | reported (stretch row) |
-| trim_code_spare | 2 to 61 | 40 | 50 | 33 | met (stretch row) |
-| hd3 | at most -40 dBc | -83.63 | -68.9 | -73.2 | met |
-| hd3_stretch | at most -46 dBc | -83.63 | -68.9 | -73.2 | met (stretch row) |
-| follower_saturation | at least 0 mV | 184.9 | 272.5 | 74.02 | met |
-| noise | at most 200 uVrms | 154.2 | 142.4 | 163.1 | met |
-| power | at most 3 mW | 1.469 |  |  | met |
-| stability | at most 10 % | 7.677 | 6.135 | 9.902 | met |
-| startup_time | at most 5 us | 2.035 | 1.83 | 2.193 | met |
-| startup_current | at least 2 uA | 5.785 | 3.875 | 8.29 | met |
-| osc_start | at most 2 us | 0.3995 to 0.4291 | 0.6706 to 0.7126 | 0.3034 to 0.4224 | met |
-| osc_start_mismatch | at most 2 us | 0.4178, worst of 5 samples at tt |  |  | met |
-| osc_frequency | -2 to 2 % | -26.35 to 0.2735 | -11.93 to 1.376 | -47.13 to -1.28 | missed, open |
-| model_agreement | -2 to 2 % |  |  |  | not built yet |
-| dac_span_low | at least 30 % |  |  |  | not built yet |
-| dac_span_high | at least 30 % |  |  |  | not built yet |
-| dac_step | at most 2 % |  |  |  | not built yet |
-| dac_step_mismatch | at most 2 % |  |  |  | not built yet |
-| counter_bench | at most 0 |  |  |  | not built yet |
-| counter_reset | at most 0 |  |  |  | not built yet |
-| flow_violations | at most 0 |  |  |  | not built yet |
-| flow_slack_slow | at least 0 ns |  |  |  | not built yet |
-| flow_slack_fast | at least 0 ns |  |  |  | not built yet |
-| osc_duty | 45 to 55 % | 46.47 to 49.24 | 51.98 to 54.3 | 45.88 to 49.42 | met |
-| trim_prediction | -0.4 to 0.4 % | -5.511 | 0.9378 | -17.02 | missed, open |
-| trim_reach_high | at least 20 MHz | 24.17, worst of 10 samples at slow |  |  | met |
-| trim_reach_low | at most 20 MHz | 15.73, worst of 10 samples at fast |  |  | met |
+| Row | Limit | tt | slow | fast | From | Status |
+|---|---|---|---|---|---|---|
+| f0_typical | 19.2 to 20.8 MHz | 19.97 |  |  | schematic | met |
+| passband_gain | -3 to 1 dB | -1.791 | -1.668 | -2.029 | schematic | met |
+| peaking | at most 0.5 dB | 0.1406 | 0.009852 | 0.3528 | schematic | met |
+| peaking_mismatch | at most 0.5 dB | 0.2238, worst of 10 samples at tt |  |  | schematic | met |
+| f0_untrimmed | none (MHz) | 19.97 | 16.06 | 24.58 | schematic | reported (stretch row) |
+| f0_trimmed | 19.2 to 20.8 MHz | 20.54 to 21.33 | 19.1 to 20.14 | 23.43 to 24.57 | schematic | missed, open |
+| f3db_trimmed | none (MHz) | 25.33 to 26.22 | 23.16 to 23.91 | 30.31 to 31.24 | schematic | reported (stretch row) |
+| trim_code_spare | 2 to 61 | 40 | 50 | 34 | schematic | met (stretch row) |
+| hd3 | at most -40 dBc | -83.76 | -68.79 | -72.95 | schematic | met |
+| hd3_stretch | at most -46 dBc | -83.76 | -68.79 | -72.95 | schematic | met (stretch row) |
+| follower_saturation | at least 0 mV | 184.9 | 272.5 | 74.03 | schematic | met |
+| noise | at most 200 uVrms | 154.2 | 141 | 163.7 | schematic | met |
+| power | at most 3 mW | 1.469 |  |  | schematic | met |
+| stability | at most 10 % | 7.666 | 6.141 | 9.735 | schematic | met |
+| startup_time | at most 5 us | 2.063 | 1.507 | 2.203 | schematic | met |
+| startup_current | at least 2 uA | 5.905 | 3.957 | 8.461 | schematic | met |
+| osc_start | at most 2 us | 0.4213 to 0.4721 | 0.6761 to 0.7099 | 0.3236 to 1.14 | schematic | met |
+| osc_start_mismatch | at most 2 us | 1.031, worst of 5 samples at tt |  |  | schematic | met |
+| osc_frequency | -2 to 2 % | -25.78 to 0.1639 | -10.9 to 1.265 | -48.21 to -2.171 | schematic | missed, open |
+| model_agreement | -2 to 2 % | -0.06689 to -0.04042 | -0.0357 to -0.02687 | -0.104 to -0.06946 | schematic | met |
+| dac_span_low | at least 30 % | 44.12 | 47.13 | 41.49 | schematic | met |
+| dac_span_high | at least 30 % | 39.63 | 47.63 | 31.54 | schematic | met |
+| dac_step | at most 2 % | 1.803 | 1.94 | 1.74 | schematic | met |
+| dac_step_mismatch | at most 2 % | 1.961, worst of 10 samples at tt |  |  | schematic | met |
+| counter_bench | at most 0 | 0 |  |  | configured | met |
+| counter_reset | at most 0 | 0 |  |  | configured | met |
+| flow_violations | at most 0 | 0 |  |  | configured | met |
+| flow_slack_slow | at least 0 ns | 0.4109 |  |  | configured | met |
+| flow_slack_fast | at least 0 ns | 0.124 |  |  | configured | met |
+| osc_duty | 45 to 55 % | 46.47 to 49.21 | 52.04 to 54.48 | 45.8 to 49.35 | schematic | met |
+| trim_prediction | -0.4 to 0.4 % | -5.78 | 0.6344 | -16.72 | schematic | missed, open |
+| trim_reach_high | at least 20 MHz | 24.58, worst of 10 samples at slow |  |  | schematic | met |
+| trim_reach_low | at most 20 MHz | 16.65, worst of 10 samples at fast |  |  | schematic | met |
 
-Every normal-mode row is met at every corner. f0 after trim, the counted frequency and the trim's prediction miss and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed. The Verilog-A model, the counter's own bench and its flow are not built yet and are on the same list.
+Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim, the counted frequency and the trim's prediction miss, from one cause (the count in test mode runs below f0 by an amount that follows the code and the corner), and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run `make test` took 949 s on 8 cores; the longest benches were osc (565 s) and trim (543 s).
 
 ## Using it
 
@@ -61,6 +61,8 @@ Every normal-mode row is met at every corner. f0 after trim, the counted frequen
 | `make layout` | draws the core in Magic (build/core.gds) from layout/core.tcl, and extracts it for simulation (build/core_extracted.spice) |
 | `make flow` | runs the counter through OpenROAD-flow-scripts on sky130hd (also a bench of the sign-off) and renders its layout image |
 | `make corners` | the crossings of the specification's ranges, outside CI (about 15 minutes on 8 cores); writes doc/corners.md |
+| `make model` | compiles the Verilog-A model (model/dhole_biquad.va) with OpenVAF to build/dhole_biquad.osdi, which the model bench loads |
+| `make trim-sweep` | runs the tester's two-count trim on the model for targets of 16 to 24 MHz at tt, slow and fast, outside CI; writes doc/trim_sweep.md |
 
 The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, OpenVAF, xschem, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, python3 with numpy and pytest, and `signoff`, the sign-off command, which judges every row of the specification. The kit is sky130A under `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and calls `make test`.
 
@@ -72,12 +74,13 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 |---|---|
 | xschem/blocks | one block a file, typed out to xschem/*.sch and *.sym by xschem/draw.tcl |
 | layout | the Magic scripts that draw the core and extract it for simulation, and their notes |
-| build | netlists from xschem in batch, the counter image (made, not committed) |
+| build | netlists from xschem in batch, the counter images, the core's layout and extracted netlist, the model's OSDI file (made, not committed) |
+| model | the Verilog-A model of the filter |
 | rtl | freq_counter and its d_cosim wrapper |
 | flow | the counter's OpenROAD-flow-scripts configuration, constraints and run script |
-| benches | ngspice decks and the Tcl tester benches (osc, trim, reach) that signoff runs; benches/counter holds the counter's testbench and reset test, benches/blocks the block benches |
+| benches | ngspice decks and the Tcl benches (osc, trim, reach, model, counter) that signoff runs; benches/counter holds the counter's testbench and reset test, benches/blocks the block benches |
 | meas | Python measurements on ngspice raw files (f0, peaking, -3 dB, HD3, noise contributions) |
 | tests | tests of the measurements, with their cases in tests/cases |
 | signoff | the specification's locked rows; biquad.toml (the filter, with our own rows and faults), circuit.toml (cells and benches, shared with corners.toml for the crossings), core.toml (the drawn core: DRC, LVS, extraction and its f0); the planted faults and the open list |
-| doc | the datasheet and its plot, the design review table and the notes on design failures |
-| tools | generators of the datasheet's results table and plot, run by hand after a signoff run (the plot needs matplotlib, which CI neither installs nor runs) |
+| doc | the datasheet and its plots, the design review table, the corner-closing runs, the trim on the model and the notes on design failures |
+| tools | generators of the datasheet's tables (results_table.py, datasheet_figures.py) and plots (plot_response.py, plot_testmode.py, plot_model.py, layout_png.py), run by hand after a signoff run (the plots need matplotlib, which CI neither installs nor runs); corners.tcl and trim_sweep.tcl, run by `make corners` and `make trim-sweep` |
