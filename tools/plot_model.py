@@ -10,12 +10,12 @@ Usage: python3 tools/plot_model.py [run folder] [output png]
 """
 import csv
 import os
-import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from figure import arguments, save  # noqa: E402
 
 CORNERS = [("tt", "tab:blue"), ("slow", "tab:green"), ("fast", "tab:red")]
 
@@ -48,12 +48,8 @@ def main(run, output):
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=7, loc="upper left", ncol=2)
     ax.set_title("dhole-biquad f0 against code, Verilog-A model and extracted core", fontsize=9)
-    fig.tight_layout()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    fig.savefig(output)
+    save(fig, output)
 
 
 if __name__ == "__main__":
-    args = sys.argv[1:]
-    main(args[0] if args else "build/signoff/biquad/spec",
-         args[1] if len(args) > 1 else "doc/img/f0_code.png")
+    main(*arguments("doc/img/f0_code.png"))

@@ -16,6 +16,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from figure import arguments, save  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
@@ -56,12 +57,8 @@ def main(run, output):
     ax.grid(True, which="both", linewidth=0.3)
     ax.legend(fontsize=7, loc="lower left")
     ax.set_title("dhole-biquad, extracted core, 1 pF load", fontsize=9)
-    fig.tight_layout()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    fig.savefig(output)
+    save(fig, output)
 
 
 if __name__ == "__main__":
-    args = sys.argv[1:]
-    main(args[0] if args else "build/signoff/biquad/spec",
-         args[1] if len(args) > 1 else "doc/img/ac_response.png")
+    main(*arguments("doc/img/ac_response.png"))

@@ -83,4 +83,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 | tests | tests of the measurements, with their cases in tests/cases |
 | signoff | the specification's locked rows; biquad.toml (the filter, with our own rows and faults), circuit.toml (cells and benches, shared with corners.toml for the crossings), core.toml (the drawn core: DRC, LVS, extraction and its f0); the planted faults and the open list |
 | doc | the datasheet and its plots, the design review table, the corner-closing runs, the trim on the model and the notes on design failures |
-| tools | generators of the datasheet's tables (results_table.py, datasheet_figures.py) and plots (plot_response.py, plot_testmode.py, plot_model.py, layout_png.py), run by hand after a signoff run (the plots need matplotlib, which CI neither installs nor runs); corners.tcl and trim_sweep.tcl, run by `make corners` and `make trim-sweep` |
+| tools | generators of the datasheet's tables (results_table.py, datasheet_figures.py) and plots (plot_response.py, plot_testmode.py, plot_model.py, with figure.py for their shared arguments and saving, and layout_png.py), run by hand after a signoff run (the plots need matplotlib, which CI neither installs nor runs); corners.tcl and trim_sweep.tcl, run by `make corners` and `make trim-sweep` |

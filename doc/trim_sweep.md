@@ -4,7 +4,7 @@ The production tester trims f0 with two counts, at the nominal code 36 and at 20
 
 The model has no test mode that counts, so a count is stood in for by the model's f0 (the -90 degree point of v2) at that code, as the number of clk_out edges that a 6.4 us gate would hold: two a period, rounded down. The count's own gap to the -90 degree point and its edge uncertainty are not in these figures. The error is the model's f0 at the chosen code against the target.
 
-Made by `make trim-sweep` on commit ff9cafe with uncommitted changes (2026-12-25), which ran `signoff sim signoff/biquad.toml model --corner tt,slow,fast --samples 0 -j 2 --out build/trim_sweep` and read each corner's model_sweep.csv. Each corner is the sign-off's own (tt 1.8 V and 27 C, slow 1.71 V and -40 C, fast 1.89 V and 85 C), not the tester's 27 C and 1.8 V, and the model's parameters come from the extracted core with the other blocks as schematics.
+Made by `make trim-sweep` on commit 416b2b6 (2026-12-25), which ran `signoff sim signoff/biquad.toml model --corner tt,slow,fast --samples 0 -j 2 --out build/trim_sweep` and read each corner's model_sweep.csv. Each corner is the sign-off's own (tt 1.8 V and 27 C, slow 1.71 V and -40 C, fast 1.89 V and 85 C), not the tester's 27 C and 1.8 V, and the model's parameters come from the extracted core with the other blocks as schematics.
 
 ## tt
 
