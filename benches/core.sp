@@ -5,8 +5,9 @@ xcore vin vcm ibias test_en v2 vdd vss core
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* DAC output at code 36, as the whole circuit gives it at tt
-ibias vdd ibias 13.97u
+* DAC output at code 36, as the whole circuit gives it at tt (bias and DAC deck of the
+* corner-closing runs, 27 C, 1.8 V: 14.07 uA)
+ibias vdd ibias 14.07u
 
 * vcm from a divider at mid-supply, vin through the source's 1 kOhm
 rcm_top vdd vcm 100k
