@@ -12,7 +12,7 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
 
 ## Results
 
-The core is drawn and extracted, and every filter bench simulates its extracted netlist with the other blocks on their schematics. The figures below all come from one run: `HOME= .ci/run` in a clean clone of commit ff9cafe (2026-12-25), which ran `signoff run signoff/biquad.toml`, ending SIGNOFF OPEN, and `signoff run signoff/core.toml`, ending SIGNOFF PASS (zero DRC errors, LVS match, core f0 19.81 MHz at tt). The table is printed by `python3 tools/results_table.py` from that run, and the dhole-biquad datasheet under doc comes from the same run. The From column is what the sign-off reports: "schematic" for the analog rows, since the bias, DAC, follower and squarer are not drawn, though the core inside them is extracted.
+The core is drawn and extracted, and every filter bench simulates its extracted netlist with the other blocks on their schematics. The figures below all come from one run: `HOME= .ci/run` in a clean clone of commit ff9cafe (2026-12-25), which ran `signoff run signoff/biquad.toml`, ending SIGNOFF OPEN, and `signoff run signoff/core.toml`, ending SIGNOFF PASS (zero DRC errors, LVS match, core f0 19.81 MHz at tt at 13.97 uA; 19.89 MHz at the DAC's 14.07 uA, to which the core bench was then set, in `signoff run signoff/core.toml` on commit b4f60c9). The table is printed by `python3 tools/results_table.py` from that run, and the dhole-biquad datasheet under doc comes from the same run. The From column is what the sign-off reports: "schematic" for the analog rows, since the bias, DAC, follower and squarer are not drawn, though the core inside them is extracted.
 
 | Row | Limit | tt | slow | fast | From | Status |
 |---|---|---|---|---|---|---|

@@ -167,7 +167,7 @@ f0 of the Verilog-A model (model/dhole_biquad.va) at every code at tt, slow and 
 
 ![The drawn core: PMOS and NMOS rows around one routing channel, the C1 and C2 array below](img/core_layout.png)
 
-The core is drawn by layout/core.tcl in Magic with the kit's device generators, and `make layout` writes build/core.gds and the extracted netlist that every filter bench simulates. It is about 772 um by 198 um (0.154 mm² in the sign-off's area figure) and holds both stages, the test pair, the input gates, the test-mode logic and delay, and the capacitor array. C1 (8 units) and C2 (4 units) are interleaved in one 2 by 6 array inside a ring of dummy units, and each stage's input pairs are split A B B A with a dummy finger at each end. v1 and v2 run on 3.6 um tracks, with a series resistance of 2.39 Ohm and 2.57 Ohm at the worst drain, from the script's geometry (extraction is C only). The bias, DAC, follower and squarer are not drawn yet; their wire loads are estimates in the schematic. In the CI run on commit ff9cafe, `signoff run signoff/core.toml` found zero DRC errors in Magic's rules and the KLayout deck, an LVS match and 4.29 pF of extracted wiring capacitance, and the core alone at 13.97 uA of bias current gave f0 19.81 MHz at tt (extracted, limit 19.2 to 20.8 MHz). The image is rendered from build/core.gds by `klayout -zz -r tools/layout_png.py`.
+The core is drawn by layout/core.tcl in Magic with the kit's device generators, and `make layout` writes build/core.gds and the extracted netlist that every filter bench simulates. It is about 772 um by 198 um (0.154 mm² in the sign-off's area figure) and holds both stages, the test pair, the input gates, the test-mode logic and delay, and the capacitor array. C1 (8 units) and C2 (4 units) are interleaved in one 2 by 6 array inside a ring of dummy units, and each stage's input pairs are split A B B A with a dummy finger at each end. v1 and v2 run on 3.6 um tracks, with a series resistance of 2.39 Ohm and 2.57 Ohm at the worst drain, from the script's geometry (extraction is C only). The bias, DAC, follower and squarer are not drawn yet; their wire loads are estimates in the schematic. `signoff run signoff/core.toml` on commit b4f60c9 (the layout and circuits of ff9cafe, with the core bench's bias current set to the DAC's 14.07 uA at code 36) found zero DRC errors in Magic's rules and the KLayout deck, an LVS match and 4.29 pF of extracted wiring capacitance, and the core alone at 14.07 uA of bias current gave f0 19.89 MHz at tt (extracted, limit 19.2 to 20.8 MHz; 19.81 MHz at the bench's former 13.97 uA in the CI run on ff9cafe). The image is rendered from build/core.gds by `klayout -zz -r tools/layout_png.py`.
 
 ![freq_counter placed and routed with OpenROAD on sky130hd](img/counter_layout.png)
 

@@ -50,7 +50,7 @@ Every port is a label on its m4 track in the top cell.
 
 ## Checks
 
-`signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 13.97 uA into ibias, the DAC's output at code 36 at tt, and prints f0 of the normal mode. The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
+`signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 14.07 uA into ibias, the DAC's output at code 36 at tt (bias and DAC deck of the corner-closing runs on commit ff9cafe), and prints f0 of the normal mode: 19.89 MHz at tt (`signoff run signoff/core.toml` on commit b4f60c9). The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
 
 The channel holds about 70 tracks, and the rows are not folded, so the core is about 772 um by 198 um. Folding the rows would shorten the tracks and the v2 wiring.
 
