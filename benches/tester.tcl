@@ -22,6 +22,8 @@ set fixture "
 vsrc vsig 0 dc {vcm_in} ac 1"
 
 # A deck starts as its own ngspice process, so that the runs of one bench can overlap.
+# Its messages on stderr go to a file of their own, so that none can fall inside a
+# printed figure on stdout.
 proc spice_start {name body} {
     global dir
     set deck [file join $dir $name.sp]
@@ -30,24 +32,38 @@ proc spice_start {name body} {
     puts $stream $body
     puts $stream ".end"
     close $stream
-    set channel [open "|ngspice -b $deck 2>@1" r]
+    set errors [file join $dir $name.err]
+    set channel [open "|ngspice -b $deck 2>$errors" r]
     lappend ::spice_runs $channel
+    set ::spice_errors($channel) $errors
     return $channel
 }
 
+# The run's stdout, once ngspice has ended without an error on either stream; the log
+# holds stdout, then stderr.
 proc spice_finish {name channel} {
     global dir
     set ::spice_runs [lsearch -all -inline -exact -not $::spice_runs $channel]
     set text [read $channel]
     set failed [catch {close $channel}]
+    set errors $::spice_errors($channel)
+    unset ::spice_errors($channel)
+    if {[catch {open $errors r} stream]} {
+        error "ngspice left no stderr file for $name: $stream"
+    }
+    set messages [read $stream]
+    close $stream
+    file delete $errors
     set log [file join $dir $name.log]
     set stream [open $log w]
     puts -nonewline $stream $text
+    puts $stream "\n* stderr"
+    puts -nonewline $stream $messages
     close $stream
     if {$failed} {
         error "ngspice failed on $name; see $log"
     }
-    foreach line [split $text \n] {
+    foreach line [split "$text\n$messages" \n] {
         if {[regexp {^\s*(Error|ERROR)\y|Timestep too small|simulation\(s\) aborted|already run} $line]} {
             error "ngspice reported '$line' in $name; see $log"
         }
@@ -60,6 +76,8 @@ proc spice_drop {channel} {
     set ::spice_runs [lsearch -all -inline -exact -not $::spice_runs $channel]
     catch {exec kill {*}[pid $channel]}
     catch {close $channel}
+    catch {file delete $::spice_errors($channel)}
+    unset -nocomplain ::spice_errors($channel)
 }
 
 # A bench body that fails stops the runs it left behind, which would otherwise
