@@ -50,7 +50,7 @@ The core is drawn and extracted, and every filter bench simulates its extracted 
 | trim_reach_high | at least 20 MHz | 24.58, worst of 10 samples at slow |  |  | schematic | met |
 | trim_reach_low | at most 20 MHz | 16.65, worst of 10 samples at fast |  |  | schematic | met |
 
-Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim, the counted frequency and the trim's prediction miss, from one cause (the count in test mode runs below f0 by an amount that follows the code and the corner), and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run `make test` took 949 s on 8 cores; the longest benches were osc (565 s) and trim (543 s).
+Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim, the counted frequency and the trim's prediction miss, from one cause (the count in test mode runs below f0 by an amount that follows the code and the corner), and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run `make test` took 949 s on 8 cores; the longest benches were osc (565 s) and trim (543 s). A second clean-clone run, on commit 8058e49 (the same circuits and benches, with ngspice's messages kept apart from the printed figures), printed the same table to the last digit; `make test` took 2375 s there, and .ci/run 39.6 minutes, on the same 8-core machine kind, where plain decks whose sources had not changed (step, ac, hd3) and the OpenROAD flow each ran 2 to 3.6 times longer than on ff9cafe, which points to a slower machine rather than to the change (no run separated the two further).
 
 ## Using it
 
