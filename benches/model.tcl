@@ -45,7 +45,8 @@ proc code_pins {code} {
 
 # transistors: three-port Y at the anchor codes, test mode, a second temperature,
 # compression sweeps and the closed-loop response at the compared codes.
-# Values go to a file of their own, since ngspice's stdout and stderr interleave.
+# Values go to a file of their own, apart from the rest of ngspice's output, where meas
+# prints some of the same names again.
 set capacitors [node_capacitors $env(SIGNOFF_NETLIST)]
 set values_file [file join $dir values.txt]
 file delete $values_file
