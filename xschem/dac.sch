@@ -53,7 +53,7 @@ C {lab_pin.sym} 980 30 0 0 {name=l3_Mextra0 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l4_Mextra0 lab=vss}
 T {1 more units, 1.02439 when on} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=Mcasd0
-W=1
+W=0.7
 L=2
 nf=1
 mult=41
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1460 30 0 0 {name=l3_Mcasd0 lab=diode0}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_Mcasd0 lab=vss}
 T {one cascode unit a mirror unit} 1380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=Mcaso0
-W=1
+W=0.7
 L=2
 nf=1
 mult=41
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1940 30 0 0 {name=l3_Mcaso0 lab=out0}
 C {lab_pin.sym} 1940 0 0 0 {name=l4_Mcaso0 lab=vss}
 T {as Mcasd0} 1860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=Mcasx0
-W=1
+W=0.7
 L=2
 nf=1
 mult=1
@@ -285,8 +285,8 @@ C {lab_pin.sym} 980 1070 0 0 {name=l3_Mextra2 lab=vss}
 C {lab_pin.sym} 980 1040 0 0 {name=l4_Mextra2 lab=vss}
 T {8 more units, 1.10127 when on} 900 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mcasd2
-W=1
-L=2
+W=0.42
+L=4
 nf=1
 mult=79
 model=nfet_01v8_lvt
@@ -297,8 +297,8 @@ C {lab_pin.sym} 1460 1070 0 0 {name=l3_Mcasd2 lab=diode2}
 C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mcasd2 lab=vss}
 T {one cascode unit a mirror unit} 1380 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mcaso2
-W=1
-L=2
+W=0.42
+L=4
 nf=1
 mult=79
 model=nfet_01v8_lvt
@@ -309,8 +309,8 @@ C {lab_pin.sym} 1940 1070 0 0 {name=l3_Mcaso2 lab=out2}
 C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mcaso2 lab=vss}
 T {as Mcasd2} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mcasx2
-W=1
-L=2
+W=0.42
+L=4
 nf=1
 mult=8
 model=nfet_01v8_lvt
@@ -517,7 +517,7 @@ C {lab_pin.sym} 980 2110 0 0 {name=l3_Mextra4 lab=vss}
 C {lab_pin.sym} 980 2080 0 0 {name=l4_Mextra4 lab=vss}
 T {16 more units, 1.47059 when on} 900 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2080 0 0 {name=Mcasd4
-W=1
+W=2
 L=2
 nf=1
 mult=34
@@ -529,7 +529,7 @@ C {lab_pin.sym} 1460 2110 0 0 {name=l3_Mcasd4 lab=diode4}
 C {lab_pin.sym} 1460 2080 0 0 {name=l4_Mcasd4 lab=vss}
 T {one cascode unit a mirror unit} 1380 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2080 0 0 {name=Mcaso4
-W=1
+W=2
 L=2
 nf=1
 mult=34
@@ -541,7 +541,7 @@ C {lab_pin.sym} 1940 2110 0 0 {name=l3_Mcaso4 lab=out4}
 C {lab_pin.sym} 1940 2080 0 0 {name=l4_Mcaso4 lab=vss}
 T {as Mcasd4} 1860 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=Mcasx4
-W=1
+W=2
 L=2
 nf=1
 mult=16
@@ -747,7 +747,7 @@ C {lab_pin.sym} 980 3090 0 0 {name=l3_Mcopy lab=vdd}
 C {lab_pin.sym} 980 3120 0 0 {name=l4_Mcopy lab=vdd}
 T {copy of Mpcas} 900 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 3120 0 0 {name=Mncas
-W=0.42
+W=1.2
 L=8
 nf=1
 model=nfet_01v8

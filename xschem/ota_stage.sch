@@ -103,16 +103,16 @@ C {lab_pin.sym} 980 290 0 0 {name=l3_Mcy lab=ym}
 C {lab_pin.sym} 980 260 0 0 {name=l4_Mcy lab=vss}
 T {short, small load on ym} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 260 0 0 {name=Mgs
-W=6
+W=16
 L=1
-nf=1
+nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 0 {name=l1_Mgs lab=nc}
-C {lab_pin.sym} 1420 260 0 1 {name=l2_Mgs lab=pb}
+C {lab_pin.sym} 1420 260 0 1 {name=l2_Mgs lab=pg}
 C {lab_pin.sym} 1460 230 0 0 {name=l3_Mgs lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l4_Mgs lab=vdd}
-T {the followers' current, as Mpd} 1380 320 0 0 0.2 0.2 {}
+T {the followers' current, as Mgsd} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 260 0 0 {name=Mcmp
 W=2
 L=0.5
@@ -251,85 +251,85 @@ L=1
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 0 {name=l1_Mpd lab=pds}
+C {lab_pin.sym} 500 1070 0 0 {name=l1_Mpd lab=pb}
 C {lab_pin.sym} 460 1040 0 1 {name=l2_Mpd lab=pb}
 C {lab_pin.sym} 500 1010 0 0 {name=l3_Mpd lab=vdd}
 C {lab_pin.sym} 500 1040 0 0 {name=l4_Mpd lab=vdd}
 T {1/10 of Mloadx} 420 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1040 0 0 {name=Mpdc
-W=6.4
-L=0.5
-nf=2
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l1_Mpdc lab=pb}
-C {lab_pin.sym} 940 1040 0 1 {name=l2_Mpdc lab=pcas}
-C {lab_pin.sym} 980 1010 0 0 {name=l3_Mpdc lab=pds}
-C {lab_pin.sym} 980 1040 0 0 {name=l4_Mpdc lab=vdd}
-T {Mfoldx at its current density} 900 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mbias
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=Mbias
 W=25
 L=2
 nf=4
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1460 1010 0 0 {name=l1_Mbias lab=pcas}
-C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mbias lab=nbias}
-C {lab_pin.sym} 1460 1070 0 0 {name=l3_Mbias lab=vss}
-C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mbias lab=vss}
-T {the core diode's current, long against the supply} 1380 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mbp
-W=1.2
+C {lab_pin.sym} 980 1010 0 0 {name=l1_Mbias lab=pcas}
+C {lab_pin.sym} 940 1040 0 1 {name=l2_Mbias lab=nbias}
+C {lab_pin.sym} 980 1070 0 0 {name=l3_Mbias lab=vss}
+C {lab_pin.sym} 980 1040 0 0 {name=l4_Mbias lab=vss}
+T {the core diode's current, long against the supply} 900 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1040 0 0 {name=Mbp
+W=1.3
 L=1
 nf=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1940 1070 0 0 {name=l1_Mbp lab=pm}
-C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mbp lab=pcas}
-C {lab_pin.sym} 1940 1010 0 0 {name=l3_Mbp lab=vdd}
-C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mbp lab=vdd}
-T {triode, sets the sources' VSD} 1860 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=Mbpc
-W=6.4
+C {lab_pin.sym} 1460 1070 0 0 {name=l1_Mbp lab=pm}
+C {lab_pin.sym} 1420 1040 0 1 {name=l2_Mbp lab=pcas}
+C {lab_pin.sym} 1460 1010 0 0 {name=l3_Mbp lab=vdd}
+C {lab_pin.sym} 1460 1040 0 0 {name=l4_Mbp lab=vdd}
+T {triode, sets the sources' VSD} 1380 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1040 0 0 {name=Mbpc
+W=12.8
 L=0.5
+nf=4
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 0 {name=l1_Mbpc lab=pcas}
+C {lab_pin.sym} 1900 1040 0 1 {name=l2_Mbpc lab=pcas}
+C {lab_pin.sym} 1940 1010 0 0 {name=l3_Mbpc lab=pm}
+C {lab_pin.sym} 1940 1040 0 0 {name=l4_Mbpc lab=vdd}
+T {half the current density of Mfoldx, room for Mfoldy at fast} 1860 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mgsn
+W=9.5
+L=2
+nf=2
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l1_Mgsn lab=pg}
+C {lab_pin.sym} -20 1300 0 1 {name=l2_Mgsn lab=nbias}
+C {lab_pin.sym} 20 1330 0 0 {name=l3_Mgsn lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=l4_Mgsn lab=vss}
+T {half of Mpbn} -60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mgsd
+W=16
+L=1
 nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l1_Mbpc lab=pcas}
-C {lab_pin.sym} -20 1300 0 1 {name=l2_Mbpc lab=pcas}
-C {lab_pin.sym} 20 1270 0 0 {name=l3_Mbpc lab=pm}
-C {lab_pin.sym} 20 1300 0 0 {name=l4_Mbpc lab=vdd}
-T {Mfoldx at its current density} -60 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1300 0 0 {name=Mbn
-W=0.55
+C {lab_pin.sym} 500 1330 0 0 {name=l1_Mgsd lab=pg}
+C {lab_pin.sym} 460 1300 0 1 {name=l2_Mgsd lab=pg}
+C {lab_pin.sym} 500 1270 0 0 {name=l3_Mgsd lab=vdd}
+C {lab_pin.sym} 500 1300 0 0 {name=l4_Mgsd lab=vdd}
+T {low current density, so Mgs keeps its VSD under nc} 420 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1300 0 0 {name=Mbn
+W=16
 L=1
-nf=1
+nf=2
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 500 1330 0 0 {name=l1_Mbn lab=nm}
-C {lab_pin.sym} 460 1300 0 1 {name=l2_Mbn lab=pcas}
-C {lab_pin.sym} 500 1270 0 0 {name=l3_Mbn lab=vdd}
-C {lab_pin.sym} 500 1300 0 0 {name=l4_Mbn lab=vdd}
-T {half of Mbp, so ncas never waits for pb} 420 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1300 0 0 {name=Mbnc
-W=3.2
-L=0.5
+C {lab_pin.sym} 980 1330 0 0 {name=l1_Mbn lab=ncas}
+C {lab_pin.sym} 940 1300 0 1 {name=l2_Mbn lab=pg}
+C {lab_pin.sym} 980 1270 0 0 {name=l3_Mbn lab=vdd}
+C {lab_pin.sym} 980 1300 0 0 {name=l4_Mbn lab=vdd}
+T {as Mgsd} 900 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1300 0 0 {name=Mncas
+W=0.42
+L=1.5
 nf=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 980 1330 0 0 {name=l1_Mbnc lab=ncas}
-C {lab_pin.sym} 940 1300 0 1 {name=l2_Mbnc lab=pcas}
-C {lab_pin.sym} 980 1270 0 0 {name=l3_Mbnc lab=nm}
-C {lab_pin.sym} 980 1300 0 0 {name=l4_Mbnc lab=vdd}
-T {half of Mbpc} 900 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1300 0 0 {name=Mncas
-W=1
-L=8
-nf=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1460 1270 0 0 {name=l1_Mncas lab=ncas}
 C {lab_pin.sym} 1420 1300 0 1 {name=l2_Mncas lab=ncas}
 C {lab_pin.sym} 1460 1330 0 0 {name=l3_Mncas lab=vss}
 C {lab_pin.sym} 1460 1300 0 0 {name=l4_Mncas lab=vss}
-T {VGS of Mdownc plus Mdown's VDS} 1380 1360 0 0 0.2 0.2 {}
+T {VGS of Mdownc plus Mdown's VDS, standard VT tracks it from slow to fast} 1380 1360 0 0 0.2 0.2 {}

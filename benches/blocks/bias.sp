@@ -31,6 +31,7 @@ print iref_ua ifol_ua idd_ua istart_ua v(vcm) v(iref) v(xbias.sn)
 * headroom of the mirrors and cascodes
 let m1_margin = @m.xbias.xm1_0_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xm1_0_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m2_margin = @m.xbias.xm2_0_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xm2_0_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mc1_margin = @m.xbias.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mc2_margin = @m.xbias.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mp1_margin = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let mp1c_margin = @m.xbias.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -38,7 +39,7 @@ let mp2c_margin = @m.xbias.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xm
 let mrefc_margin = @m.xbias.xmrefc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmrefc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let mfolc_margin = @m.xbias.xmfolc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmfolc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m1_gm_id = @m.xbias.xm1_0_0.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xbias.xm1_0_0.msky130_fd_pr__nfet_01v8_lvt[id]
-print m1_margin m2_margin mc2_margin mp1_margin mp1c_margin mp2c_margin mrefc_margin mfolc_margin m1_gm_id
+print m1_margin m2_margin mc1_margin mc2_margin mp1_margin mp1c_margin mp2c_margin mrefc_margin mfolc_margin m1_gm_id
 
 * iref and ifol against supply, in percent of the 1.8 V value
 dc Vdd 1.71 1.89 0.09

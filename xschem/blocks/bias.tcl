@@ -37,8 +37,8 @@ nfet Mc1 nfet_01v8_lvt {D a G ncas S n1 B vss} {W 4 L 0.5 nf 1} "low-voltage dio
 nfet Mc2 nfet_01v8_lvt {D b G ncas S n2 B vss} {W 4 L 0.5 nf 1} "as Mc1"
 pfet Mp1 pfet_01v8_lvt {D p1 G b S vdd B vdd} {W 24 L 9 nf 2} "strong inversion and area for matching"
 pfet Mp2 pfet_01v8_lvt {D p2 G b S vdd B vdd} {W 24 L 9 nf 2} "copy of Mp1"
-pfet Mp1c pfet_01v8_lvt {D a G pcas S p1 B vdd} {W 8 L 1 nf 2} "holds Mp1 at the VSD of Mp2"
-pfet Mp2c pfet_01v8_lvt {D b G pcas S p2 B vdd} {W 8 L 1 nf 2} "as Mp1c"
+pfet Mp1c pfet_01v8_lvt {D a G pcas S p1 B vdd} {W 16 L 1 nf 4} "holds Mp1 at the VSD of Mp2, wide for room at fast"
+pfet Mp2c pfet_01v8_lvt {D b G pcas S p2 B vdd} {W 16 L 1 nf 4} "as Mp1c"
 
 # sets the current, gm1 = 1/R
 rhp Rset {P rs M vss B vss} [list W 1.41 L $rset_length] "retune L for f0"
@@ -64,15 +64,15 @@ for {set unit 0} {$unit < $segments} {incr unit} {
 
 # outputs, cascoded like Mp2
 pfet MREF pfet_01v8_lvt {D r1 G b S vdd B vdd} {W 24.5 L 9 nf 2} "Mp2 and 2%, 5.8 uA to the DAC, so that code 36 gives 20 MHz with the DAC's 42/41 step"
-pfet MREFc pfet_01v8_lvt {D iref G pcas S r1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
+pfet MREFc pfet_01v8_lvt {D iref G pcas S r1 B vdd} {W 16 L 1 nf 4} "as Mp2c"
 pfet Mfol pfet_01v8_lvt {D f1 G b S vdd B vdd} {W 19.2 L 9 nf 2} "0.8 of Mp2, keeps the follower sink saturated at fast"
-pfet Mfolc pfet_01v8_lvt {D ifol G pcas S f1 B vdd} {W 8 L 1 nf 2} "as Mp2c"
+pfet Mfolc pfet_01v8_lvt {D ifol G pcas S f1 B vdd} {W 16 L 1 nf 4} "as Mp2c"
 
 # cascode gates, a fixed drop from each rail
 column Mpbn pcas a vss $series $width $length "one M1 column, a quarter of iref"
-pfet Mpb pfet_01v8_lvt {D pcas G pcas S vdd B vdd} {W 1 L 6 nf 1} "sets the PMOS mirror VSD"
+pfet Mpb pfet_01v8_lvt {D pcas G pcas S vdd B vdd} {W 1.5 L 6 nf 1} "sets the PMOS mirror VSD"
 pfet Mnbp pfet_01v8_lvt {D ncas G b S vdd B vdd} {W 4 L 9 nf 1} "a sixth of Mp2"
-nfet Mnb nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 0.42 L 12 nf 1} "sets the M1 and M2 VDS"
+nfet Mnb nfet_01v8 {D ncas G ncas S vss B vss} {W 0.42 L 4 nf 1} "sets the M1 and M2 VDS, standard VT tracks Mc1 from slow to fast"
 
 # start-up
 pfet Msense pfet_01v8_lvt {D sn G b S vdd B vdd} {W 8 L 9 nf 1} "a third of Mp2, outpulls Mpull"

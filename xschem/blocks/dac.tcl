@@ -21,16 +21,17 @@ pin vss inout
 # with 8 and 16 um2, and 1.98 % with these.
 set unit_n {2 16}
 set unit_p {4 16}
-set cascode_unit_n {1 2}
-set cascode_unit_p {2 2}
 
-proc bit {index type gate next units extra} {
+# The units of NMOS bits 2 and 4 run at about 0.55 and 1.2 to 1.7 times the current
+# density of bit 0, so their VGS differ under the one ncas. Each bit gets its own
+# cascode unit, so that every Mcasd and every diode keeps its VDS at fast, 85 C.
+proc bit {index type gate next units extra cascode_size} {
+    lassign $cascode_size cascode_width cascode_length
     if {$type eq "n"} {
         set device nfet
         set rail vss
         set cascode ncas
         lassign $::unit_n width length
-        lassign $::cascode_unit_n cascode_width cascode_length
         set off_gate code${index}_b
         set model nfet_01v8_lvt
     } else {
@@ -38,7 +39,6 @@ proc bit {index type gate next units extra} {
         set rail vdd
         set cascode pcas
         lassign $::unit_p width length
-        lassign $::cascode_unit_p cascode_width cascode_length
         set off_gate code$index
         set model pfet_01v8
     }
@@ -67,16 +67,16 @@ proc bit {index type gate next units extra} {
 # 1.21262, 1.47044 and 2.16219, each within 0.02%. A step of 1.025 gave 2.0% f0 steps
 # at slow, -40 C and the lowest codes, where gm grows as about I^0.8; b = 42/41 keeps
 # them near 1.95% and still spans more than 30% above code 36 at fast.
-bit 0 n iin p1 41 1
-bit 1 p p1 n2 61 3
-bit 2 n n2 p3 79 8
-bit 3 p p3 n4 47 10
-bit 4 n n4 p5 34 16
-bit 5 p p5 iout 37 43
+bit 0 n iin p1 41 1 {0.7 2}
+bit 1 p p1 n2 61 3 {2 2}
+bit 2 n n2 p3 79 8 {0.42 4}
+bit 3 p p3 n4 47 10 {2 2}
+bit 4 n n4 p5 34 16 {2 2}
+bit 5 p p5 iout 37 43 {2 2}
 
 # cascode bias, fed from the input so that it cannot lock at zero
 lassign $unit_n width length
 nfet Mtap nfet_01v8_lvt [list D pcas G iin S vss B vss] [list W $width L $length nf 1 mult 4] "a tenth of Mdiode0"
 pfet Mpcas pfet_01v8 {D pcas G pcas S vdd B vdd} {W 4 L 16 nf 1} "one PMOS unit, sets the mirrors' VSD"
 pfet Mcopy pfet_01v8 {D ncas G pcas S vdd B vdd} {W 4 L 16 nf 1} "copy of Mpcas"
-nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 0.42 L 8 nf 1} "standard VT, a fixed rise from vss"
+nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 1.2 L 8 nf 1} "standard VT, a fixed rise from vss"

@@ -22,7 +22,7 @@ nfet M4 nfet_01v8_lvt {D xm G inn S sc B vss} {W 10 L 0.5 nf 2} "cubic cancel, s
 # input cascodes, gate a fixed height above the input common mode
 nfet Mcx nfet_01v8_lvt {D x G nc S xm B vss} {W 8 L 0.15 nf 4} "short, small load on xm"
 nfet Mcy nfet_01v8_lvt {D y G nc S ym B vss} {W 8 L 0.15 nf 4} "short, small load on ym"
-pfet Mgs pfet_01v8_lvt {D nc G pb S vdd B vdd} {W 6 L 1 nf 1} "the followers' current, as Mpd"
+pfet Mgs pfet_01v8_lvt {D nc G pg S vdd B vdd} {W 16 L 1 nf 2} "the followers' current, as Mgsd"
 pfet Mcmp pfet_01v8_lvt {D vss G inp S nc B nc} {W 2 L 0.5 nf 1} "follower in its own well, small load on the input"
 pfet Mcmn pfet_01v8_lvt {D vss G inn S nc B nc} {W 2 L 0.5 nf 1} "follower in its own well, small load on the input"
 
@@ -38,19 +38,22 @@ nfet Mndc nfet_01v8_lvt {D nd G ncas S nds B vss} {W 12 L 0.5 nf 4} "L 0.5, hold
 nfet Mdown nfet_01v8_lvt {D dn G nd S vss B vss} {W 6 L 1 nf 2} "copy of Mnd"
 nfet Mdownc nfet_01v8_lvt {D out G ncas S dn B vss} {W 12 L 0.5 nf 4} "copy of Mndc, the ratio holds as out moves"
 
-# source gate, a cascoded diode at the sources' VSD
+# source gate
+# Mpd is a plain diode. A cascode inside its loop leaves no room at fast and code 63,
+# where VSG of the sources is 0.67 V and VSDSAT 0.37 V. Its VSD differs from that of
+# Mloadx and Mloady alike, so the error is common to both sides and cancels at out.
 nfet Mpbn nfet_01v8_lvt {D pbc G nbias S vss B vss} {W 19 L 2 nf 4} "the sources' current, 2.5 times the side's"
 nfet Mpbnc nfet_01v8_lvt {D pb G ncas S pbc B vss} {W 4 L 0.5 nf 1} "keeps Mpbn's VDS off the supply"
-pfet Mpd pfet_01v8_lvt {D pds G pb S vdd B vdd} {W 6 L 1 nf 1} "1/10 of Mloadx"
-pfet Mpdc pfet_01v8_lvt {D pb G pcas S pds B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
+pfet Mpd pfet_01v8_lvt {D pb G pb S vdd B vdd} {W 6 L 1 nf 1} "1/10 of Mloadx"
 
 # PMOS cascode gate, a fixed VSD below vdd
 nfet Mbias nfet_01v8_lvt {D pcas G nbias S vss B vss} {W 25 L 2 nf 4} "the core diode's current, long against the supply"
-pfet Mbp pfet_01v8_lvt {D pm G pcas S vdd B vdd} {W 1.2 L 1 nf 1} "triode, sets the sources' VSD"
-pfet Mbpc pfet_01v8_lvt {D pcas G pcas S pm B vdd} {W 6.4 L 0.5 nf 2} "Mfoldx at its current density"
+pfet Mbp pfet_01v8_lvt {D pm G pcas S vdd B vdd} {W 1.3 L 1 nf 1} "triode, sets the sources' VSD"
+pfet Mbpc pfet_01v8_lvt {D pcas G pcas S pm B vdd} {W 12.8 L 0.5 nf 4} "half the current density of Mfoldx, room for Mfoldy at fast"
 
-# NMOS cascode gate, a fixed VDS above vss
-pfet Mbn pfet_01v8_lvt {D nm G pcas S vdd B vdd} {W 0.55 L 1 nf 1} "half of Mbp, so ncas never waits for pb"
-pfet Mbnc pfet_01v8_lvt {D ncas G pcas S nm B vdd} {W 3.2 L 0.5 nf 1} "half of Mbpc"
-nfet Mncas nfet_01v8_lvt {D ncas G ncas S vss B vss} {W 1 L 8 nf 1} "VGS of Mdownc plus Mdown's VDS"
+# follower and NMOS cascode gate, from nbias so that ncas never waits for pb
+nfet Mgsn nfet_01v8_lvt {D pg G nbias S vss B vss} {W 9.5 L 2 nf 2} "half of Mpbn"
+pfet Mgsd pfet_01v8_lvt {D pg G pg S vdd B vdd} {W 16 L 1 nf 2} "low current density, so Mgs keeps its VSD under nc"
+pfet Mbn pfet_01v8_lvt {D ncas G pg S vdd B vdd} {W 16 L 1 nf 2} "as Mgsd"
+nfet Mncas nfet_01v8 {D ncas G ncas S vss B vss} {W 0.42 L 1.5 nf 1} "VGS of Mdownc plus Mdown's VDS, standard VT tracks it from slow to fast"
 
