@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 
-.PHONY: all schematics netlists rtl layout model sim test unit signoff corners flow trim-sweep clean
+.PHONY: all schematics netlists rtl layout model sim test unit signoff corners gap flow trim-sweep clean
 
 all: schematics netlists rtl layout model
 
@@ -82,6 +82,10 @@ signoff: all
 # the crossings of the specification's ranges, outside CI; minutes, writes doc/corners.md
 corners: all
 	tclsh tools/corners.tcl
+
+# the test-mode gap at codes 20, 36 and 52 and three corners, outside CI; minutes, writes doc/gap.md
+gap: all
+	tclsh tools/gap.tcl
 
 # the counter through OpenROAD in build/flow, about two minutes; writes doc/img/counter_layout.png
 COUNTER_GDS := build/flow/orfs/results/sky130hd/freq_counter/base/6_final.gds

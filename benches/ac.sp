@@ -11,5 +11,5 @@ op
 let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 print iref_ua
 ac dec 100 100k 200meg
-write ac.raw v(vsig) v(xdut.v2) v(vout)
+write ac.raw v(vsig) v(vin) v(xdut.v2) v(vout)
 .endc

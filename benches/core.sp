@@ -1,4 +1,4 @@
-* core f0: normal-mode response at the nominal bias current, phase of v2 at -90 degrees
+* core f0: normal-mode response at the nominal bias current, phase of v2 against the vin pin at -90 degrees
 
 xcore vin vcm ibias test_en v2 vdd vss core
 
@@ -24,7 +24,7 @@ set num_threads=1
 op
 print v(v2) v(vcm)
 ac dec 200 1meg 500meg
-let phase = cph(v(v2)) * 180 / pi
+let phase = cph(v(v2) / v(vin)) * 180 / pi
 meas ac f0_hz when phase=-90
 let f0_mhz = f0_hz / 1e6
 print f0_mhz

@@ -151,7 +151,8 @@ proc mismatch_sample {} {
     return [regexp -line {^\.param MC_MM_SWITCH=1\s*$} $header]
 }
 
-# normal-mode response at a code: f0_mhz, f3db_mhz, peaking_db, gain_db; extra lines as in count_run
+# normal-mode response at a code: f0_mhz (against the vin pin), f0_source_mhz (against the
+# source behind 1 kOhm), f3db_mhz, peaking_db, gain_db; extra lines as in count_run
 proc ac_run {name code {extra ""}} {
     global fixture dir
     spice $name "$fixture
@@ -161,11 +162,11 @@ vten test_en 0 0
 .control
 op
 ac dec 100 100k 200meg
-write [file join $dir $name.raw] v(vsig) v(xdut.v2) v(vout)
+write [file join $dir $name.raw] v(vsig) v(vin) v(xdut.v2) v(vout)
 .endc"
-    set text [exec python3 -m meas.ac [file join $dir $name.raw] --in v(vsig) --mid v(xdut.v2) --out v(vout)]
+    set text [exec python3 -m meas.ac [file join $dir $name.raw] --in v(vin) --mid v(xdut.v2) --out v(vout) --source v(vsig)]
     set result [dict create]
-    foreach figure {f0_mhz f3db_mhz peaking_db gain_db} {
+    foreach figure {f0_mhz f0_source_mhz f3db_mhz peaking_db gain_db} {
         dict set result $figure [value $text $figure]
     }
     return $result

@@ -101,16 +101,20 @@ def ac_figures(frequency, reference, middle, output):
     }
 
 
-def measure_file(path, input_name="v(vin)", middle_name="v(v2)", output_name="v(vout)"):
+def measure_file(path, input_name="v(vin)", middle_name="v(v2)", output_name="v(vout)", source_name=None):
     plot = read_raw(path)
     if not plot.complex:
         raise MeasurementError(f"{path}: plot {plot.plotname!r} is not an AC analysis")
-    return ac_figures(
+    figures = ac_figures(
         plot.scale,
         plot.vector(input_name),
         plot.vector(middle_name),
         plot.vector(output_name),
     )
+    # f0 as a user with the same source sees it, the pin's own lag included
+    if source_name is not None:
+        figures["f0_source_mhz"] = phase_f0(plot.scale, plot.vector(source_name), plot.vector(middle_name)) / 1e6
+    return figures
 
 
 def main(argv=None):
@@ -119,9 +123,10 @@ def main(argv=None):
     parser.add_argument("--in", dest="input", default="v(vin)", help="reference vector")
     parser.add_argument("--mid", default="v(v2)", help="vector whose phase gives f0")
     parser.add_argument("--out", default="v(vout)", help="output vector")
+    parser.add_argument("--source", help="source vector behind the input's resistance, for f0_source_mhz")
     arguments = parser.parse_args(argv)
     return run(
-        lambda a: measure_file(a.raw, a.input, a.mid, a.out),
+        lambda a: measure_file(a.raw, a.input, a.mid, a.out, a.source),
         arguments,
     )
 

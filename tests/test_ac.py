@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from meas.ac import HALF_POWER_DB, ac_figures, measure_file
+from meas.ac import HALF_POWER_DB, ac_figures, measure_file, phase_f0
 from meas.figures import MeasurementError
-from meas.raw import read_raw
+from meas.raw import RawFileError, read_raw
 
 
 def corner_ratio(q):
@@ -97,3 +97,25 @@ def test_transient_file_is_refused(cases):
 
 def test_half_power_level():
     assert HALF_POWER_DB == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_source_phase_moves_f0(tmp_path, cases, generator):
+    # A source leading the pin by 45 degrees at every frequency puts the -90 degree point
+    # where the Butterworth's own phase is -45 degrees: x^2 + sqrt(2) x - 1 = 0, x = 0.5176.
+    plot = read_raw(cases / "biquad_butterworth.raw")
+    pin = plot.vector("v(vin)")
+    source = pin * np.exp(1j * np.pi / 4)
+    frequency = np.real(plot.scale)
+    assert phase_f0(frequency, source, plot.vector("v(v2)")) / 1e6 == pytest.approx(20.0 * (np.sqrt(6) - np.sqrt(2)) / 2, rel=1e-3)
+    assert phase_f0(frequency, pin, plot.vector("v(v2)")) / 1e6 == pytest.approx(20.0, rel=1e-3)
+
+
+def test_source_figure_from_file(cases):
+    figures = measure_file(cases / "biquad_butterworth.raw", source_name="v(vin)")
+    assert figures["f0_source_mhz"] == pytest.approx(figures["f0_mhz"], rel=1e-9)
+    assert "f0_source_mhz" not in measure_file(cases / "biquad_butterworth.raw")
+
+
+def test_missing_source_vector_fails(cases):
+    with pytest.raises(RawFileError, match="vsig"):
+        measure_file(cases / "biquad_butterworth.raw", source_name="v(vsig)")

@@ -61,6 +61,7 @@ Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's
 | `make layout` | draws the core in Magic (build/core.gds) from layout/core.tcl, and extracts it for simulation (build/core_extracted.spice) |
 | `make flow` | runs the counter through OpenROAD-flow-scripts on sky130hd (also a bench of the sign-off) and renders its layout image |
 | `make corners` | the crossings of the specification's ranges, outside CI (about 15 minutes on 8 cores); writes doc/corners.md |
+| `make gap` | the test mode without the counter at codes 20, 36 and 52 and the three corners, outside CI: the small-swing and settled frequencies and the settled swing against f0 at the vin pin; writes doc/gap.md |
 | `make model` | compiles the Verilog-A model (model/dhole_biquad.va) with OpenVAF to build/dhole_biquad.osdi, which the model bench loads |
 | `make trim-sweep` | runs the tester's two-count trim on the model for targets of 16 to 24 MHz at tt, slow and fast, outside CI; writes doc/trim_sweep.md |
 
