@@ -160,7 +160,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l1_MSINK lab=out}
 C {lab_pin.sym} -20 780 0 1 {name=l2_MSINK lab=ngate}
 C {lab_pin.sym} 20 810 0 0 {name=l3_MSINK lab=sd}
 C {lab_pin.sym} 20 780 0 0 {name=l4_MSINK lab=vss}
-T {Vdsat 0.15 V, 50 fingers of Mdiode} -60 840 0 0 0.2 0.2 {}
+T {50 fingers of Mdiode, saturated at slow with the degeneration} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 780 0 0 {name=Rsink_0
 W=1.41
 L=30
