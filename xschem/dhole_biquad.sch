@@ -60,12 +60,21 @@ C {lab_pin.sym} 2000 10 0 0 {name=l3_xsq lab=clk_out}
 C {lab_pin.sym} 2000 30 0 0 {name=l4_xsq lab=vdd}
 C {lab_pin.sym} 2000 50 0 0 {name=l5_xsq lab=vss}
 T {test-mode clock} 1860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Cwout
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Cwv2
+W=3
+L=3
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {lab_pin.sym} 0 230 0 0 {name=l1_Cwv2 lab=v2}
+C {lab_pin.sym} 0 290 0 0 {name=l2_Cwv2 lab=vss}
+T {wire load estimate, v2 from the core's port to the follower, 20 fF} -60 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 260 0 0 {name=Cwout
 W=4
 L=4
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l1_Cwout lab=vout}
-C {lab_pin.sym} 0 290 0 0 {name=l2_Cwout lab=vss}
-T {wire load estimate, vout route} -60 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 230 0 0 {name=l1_Cwout lab=vout}
+C {lab_pin.sym} 480 290 0 0 {name=l2_Cwout lab=vss}
+T {wire load estimate, vout route} 420 320 0 0 0.2 0.2 {}
