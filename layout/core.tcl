@@ -382,18 +382,19 @@ proc add_quad {row a b} {
 
 # floorplan order, left to right; what is left over goes at the end of its group.
 # The v1 and v2 drivers sit where the groups meet, over the capacitor array.
-set stage_n {Mbias Mpbn Mpbnc Mncas Mnd Mndc Mtailx {M3 M4} {M1 M2} Mcx Mcy Mtail Mdown Mdownc}
+set stage_n {Mbias Mpbn Mpbnc Mncas Mnd Mndc {M3 M4} {M1 M2} Mcx Mcy Mdown Mdownc}
 set stage_p {Mbp Mbpc Mbn Mbnc Mpd Mpdc Mgs Mcmp Mcmn Mloadx Mfoldx Mloady Mfoldy}
 set pair_n {Mon Moff Mpad Mref Rref Rtail Mtail Mb Ma}
 set pair_p {Mpboff Mref_load Msource}
 set drive_n {Msink Rsink}
 set drive_p {Msourcec}
-set core_n {Minv1_n Minv2_n Minv3_n Minv4_n Minv5_n Mvin_n Mvcm_n Mdiode Mrep}
-set core_p {Rdelay Rrep Minv1_p Minv2_p Minv3_p Minv4_p Minv5_p Mvin_p Mvcm_p}
+set core_n {Minv1_n Minv2_n Minv3_n Minv4_n Minv5_n Mvin_n Mvcm_n}
+set core_p {Rdelay Minv1_p Minv2_p Minv3_p Minv4_p Minv5_p Mvin_p Mvcm_p}
 set groups {{core left} {pair right} {xa right} {drive left} {xb left}}
 
 proc add_list {row prefix names} {
     foreach entry $names {
+        if {"$prefix$entry" in $::placed} continue
         if {[llength $entry] == 2} {
             add_quad $row $prefix[lindex $entry 0] $prefix[lindex $entry 1]
         } elseif {[info exists ::device($prefix$entry)]} {
@@ -415,9 +416,13 @@ proc add_rest {prefix} {
 }
 
 # the test pair's drivers of v2 stand between the stages, as a group of their own
+# both stages' tails stand either side of the diode that they mirror
 set group core
 add_list p "" $core_p
 add_list n "" $core_n
+add_list n xa/ {Mtailx Mtail}
+add_list n "" {Mdiode Mrep}
+add_list n xb/ {Mtail Mtailx}
 add_rest ""
 set group drive
 add_list p xt/ $drive_p
@@ -727,10 +732,28 @@ foreach stub $stubs {
 set pitch 17.5
 set field_top [- $row_n_bottom 3.0]
 set band [list [- $field_top 3.0] $field_top]
-set pattern {
-    {A B A A B A}
-    {A A B B A A}
+# A is a C1 unit and B a C2 unit; both centroids sit at the array's centre
+set patterns {
+    8,4 {
+        {A B A A B A}
+        {A A B B A A}
+    }
+    10,4 {
+        {A B A A A B A}
+        {A A B A B A A}
+    }
+    12,4 {
+        {A A B A A B A A}
+        {A B A A A A B A}
+    }
 }
+set c1_units [lsort -dictionary [lsearch -all -inline $array_units C1_*]]
+set c2_units [lsort -dictionary [lsearch -all -inline $array_units C2_*]]
+set counts [llength $c1_units],[llength $c2_units]
+if {![dict exists $patterns $counts]} {
+    error "no array pattern for [llength $c1_units] C1 and [llength $c2_units] C2 units"
+}
+set pattern [dict get $patterns $counts]
 set drains {}
 foreach stub $stubs {
     lassign $stub name pin net ws x
@@ -747,8 +770,6 @@ proc place_unit {w l cx cy} {
     return [list [- $cx $mx] [- $cy $my]]
 }
 
-set c1_units [lsort -dictionary [lsearch -all -inline $array_units C1_*]]
-set c2_units [lsort -dictionary [lsearch -all -inline $array_units C2_*]]
 set count_a 0
 set count_b 0
 foreach line $pattern {
