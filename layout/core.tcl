@@ -746,6 +746,10 @@ set patterns {
         {A A B A A B A A}
         {A B A A A A B A}
     }
+    16,6 {
+        {A B A A A B A A A B A}
+        {A A B A A B A A B A A}
+    }
 }
 set c1_units [lsort -dictionary [lsearch -all -inline $array_units C1_*]]
 set c2_units [lsort -dictionary [lsearch -all -inline $array_units C2_*]]
