@@ -733,31 +733,12 @@ set pitch 17.5
 set field_top [- $row_n_bottom 3.0]
 set band [list [- $field_top 3.0] $field_top]
 # A is a C1 unit and B a C2 unit; both centroids sit at the array's centre
-set patterns {
-    8,4 {
-        {A B A A B A}
-        {A A B B A A}
-    }
-    10,4 {
-        {A B A A A B A}
-        {A A B A B A A}
-    }
-    12,4 {
-        {A A B A A B A A}
-        {A B A A A A B A}
-    }
-    16,6 {
-        {A B A A A B A A A B A}
-        {A A B A A B A A B A A}
-    }
+set pattern {
+    {A B A A A B A A A B A}
+    {A A B A A B A A B A A}
 }
 set c1_units [lsort -dictionary [lsearch -all -inline $array_units C1_*]]
 set c2_units [lsort -dictionary [lsearch -all -inline $array_units C2_*]]
-set counts [llength $c1_units],[llength $c2_units]
-if {![dict exists $patterns $counts]} {
-    error "no array pattern for [llength $c1_units] C1 and [llength $c2_units] C2 units"
-}
-set pattern [dict get $patterns $counts]
 set drains {}
 foreach stub $stubs {
     lassign $stub name pin net ws x
