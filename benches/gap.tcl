@@ -26,17 +26,30 @@ write $raw v(xdut.v2)
     set normal [ac_run ac$code $code]
     spice_finish gap$code $running
 
-    set text [exec python3 -m meas.gap $raw --node v(xdut.v2) --enable $enable --settled {*}$settled --small 1e-3 20e-3]
+    set measure [list python3 -m meas.gap $raw --node v(xdut.v2) --enable $enable --settled {*}$settled]
+    # An oscillation that the kick starts above 20 mVpp has no small-swing cycles; its
+    # settled figures are still printed, and the table says why the others are missing.
+    set small ""
+    if {[catch {exec {*}$measure --small 1e-3 20e-3} text]} {
+        if {![string match "*cycles between*" $text]} {
+            error $text
+        }
+        puts "no small-swing figure: $text"
+        set text [exec {*}$measure --small 0 10]
+    } else {
+        set small [value $text small_mhz]
+    }
     set f0 [dict get $normal f0_mhz]
-    set small [value $text small_mhz]
     set steady [value $text settled_mhz]
     puts "f0_pin_mhz = $f0"
     puts "f0_source_mhz = [dict get $normal f0_source_mhz]"
-    puts "small_mhz = $small"
-    puts "small_cycles = [value $text small_cycles]"
     puts "settled_mhz = $steady"
     puts "swing_mvpp = [value $text settled_mvpp]"
-    puts "small_gap_pct = [expr {100.0 * ($small / $f0 - 1)}]"
     puts "settled_gap_pct = [expr {100.0 * ($steady / $f0 - 1)}]"
-    puts "compression_pct = [expr {100.0 * ($steady / $small - 1)}]"
+    if {$small ne ""} {
+        puts "small_mhz = $small"
+        puts "small_cycles = [value $text small_cycles]"
+        puts "small_gap_pct = [expr {100.0 * ($small / $f0 - 1)}]"
+        puts "compression_pct = [expr {100.0 * ($steady / $small - 1)}]"
+    }
 }

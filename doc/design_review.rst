@@ -14,7 +14,7 @@ Findings on the plan
      - Failing case
      - Fix
      - Test or run
-     - Result now
+     - Result on the first cut
    * - DR1
      - A standard NMOS in the input gate is below threshold at slow with a 0.9 V signal, so the gate's resistance moves the -90 degree point by about 10% and the count does not see it.
      - Both gates pair an NMOS with a pfet_01v8_lvt. The vin gate's NMOS is an nfet_01v8_lvt and the vcm gate's an nfet_01v8 (see the second reading, case 1, for why neither is native).

@@ -734,8 +734,8 @@ set field_top [- $row_n_bottom 3.0]
 set band [list [- $field_top 3.0] $field_top]
 # A is a C1 unit and B a C2 unit; both centroids sit at the array's centre
 set pattern {
-    {A B A A A B A A A B A}
-    {A A B A A B A A B A A}
+    {A B A A A B A A A A B A}
+    {A A B A A A B A A B A A}
 }
 set c1_units [lsort -dictionary [lsearch -all -inline $array_units C1_*]]
 set c2_units [lsort -dictionary [lsearch -all -inline $array_units C2_*]]

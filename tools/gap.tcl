@@ -34,7 +34,11 @@ foreach line [split $text \n] {
     }
     set row "| $corner | $code |"
     foreach column $columns {
-        append row " [format %.4g [dict get $figures $column]] |"
+        if {[dict exists $figures $column]} {
+            append row " [format %.4g [dict get $figures $column]] |"
+        } else {
+            append row " none |"
+        }
     }
     lappend rows $row
 }
@@ -44,6 +48,7 @@ lappend lines "Made by `make gap` on commit $commit ([clock format [clock second
 lappend lines "| Corner | Code | f0 at the pin (MHz) | f0 at the source (MHz) | Small-swing (MHz) | Small-swing against f0 (%) | Settled (MHz) | Settled against f0 (%) | Settled against small-swing (%) | Swing at v2 (mVpp) |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 lappend lines {*}[lsort -dictionary $rows] ""
+lappend lines "A small-swing figure reads none where the oscillation passed no cycle of 1 to 20 mVpp on its way up, because the kick starts it above that." ""
 foreach failure $failures {
     lappend lines "Failed: $failure" ""
 }
