@@ -14,6 +14,6 @@ Moving the pole to 350 kHz changed nothing, while a replica that follows the sig
 
 Fix: Rrep and Crep were removed and Mrep's gate is on vi. In test mode vi is vcm, so the count does not see the change, and at test_en the stages' bias now follows vi at once instead of through the filter.
 
-The step response pays for it. With the replica's gate on vi, the stages' bias moves with the input step, and the overshoot at fast rose from 9.28% (filter at 2 MHz) to 10.26%, over the 10% of the stability row (CI run on commit 59f391e, then `signoff sim signoff/biquad.toml step --corner fast` with the filter put back). A filter at 350 kHz gave 9.998%. The filter stays out, and C2's share of the capacitance was lowered instead: C1 and C2 are now 18 and 6 units of one 9.42 um MIM unit, which puts Q a little below what the units' ratio alone would give with the stage delays, and the overshoot at fast is 8.68% (6.94% at tt, 5.71% at slow) with f0 at code 36 at tt 19.965 MHz at the pin (`signoff sim signoff/biquad.toml step ac --corner fast,tt,slow` on the extracted core of this change).
+The step response pays for it. With the replica's gate on vi, the stages' bias moves with the input step, and the overshoot at fast rose from 9.28% (filter at 2 MHz) to 10.26%, over the 10% of the stability row (CI run on commit 59f391e, then `signoff sim signoff/biquad.toml step --corner fast` with the filter put back). A filter at 350 kHz gave 9.998%. The filter stays out, and C2's share of the capacitance was lowered instead: C1 and C2 are now 18 and 6 units of one 9.42 um MIM unit, which lowers Q by about 4% against the delays that raise it, and the overshoot at fast is 8.68% (6.94% at tt, 5.71% at slow) with f0 at code 36 at tt 19.965 MHz at the pin (`signoff sim signoff/biquad.toml step ac --corner fast,tt,slow` on the extracted core of this change).
 
 On the extracted core the gain in HD2 is smaller. With the C1 and C2 units of one size and the filter removed, the hd3 bench gives HD2 of -56.0, -47.1 and -57.7 dBc at tt, slow and fast (HD3 -84.4, -66.5 and -74.4 dBc), against -52.9, -46.0 and -56.4 dBc before (the clean-clone CI run on commit 59f391e against the one on commit 8b7dd46). The drawn core's own HD2 at slow, about -47 dBc, was not separated further.
