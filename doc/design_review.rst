@@ -88,7 +88,7 @@ A second reading worked six more cases through the plan. Each held, and each is 
      - osc and trim count with vin at 0 V at every corner and all oscillate. The core block runs at slow gave the same frequency with vin open and at 0.9 V (before the model-behaviour fix noted under design failures).
    * - The trim bench retrimmed at each corner's temperature and supply, so a drifting part passed.
      - The trim bench counts at 27 C and 1.8 V for each process corner, keeps that code, and reads f0 at that code at 27 C and 1.8 V and at the four combinations of -40 and 85 C with 1.71 and 1.89 V (R2-6 of the second round).
-     - First cut: f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Now: 20.54 to 21.33 MHz at tt, 19.10 to 20.14 MHz at slow and 23.43 to 24.57 MHz at fast over the five readings (CI run on commit ff9cafe), missed at every corner and open.
+     - First cut: f0_trimmed 20.49, 19.19 and 22.09 MHz (tt, slow, fast). Now: 20.87 to 21.75 MHz at tt, 19.68 to 20.75 MHz at slow and 23.21 to 24.36 MHz at fast over the five readings (CI run on commit cc8ece9, f0 at the vin pin), missed at tt and fast and open.
    * - Peaking and trimmed f0 are set on the extracted core, but the ac and trim benches take the schematic.
      - The core is not drawn yet. Once it is, ac and trim must take its extracted netlist and fail when it is missing or older than the layout.
      - Built: the core is drawn, and ac, trim and every other filter bench simulate its extracted netlist (build/core_extracted.spice, made by ``make layout``).
@@ -110,7 +110,7 @@ The rows that miss are f0_trimmed at slow and fast and osc_frequency at slow. Th
 Second round
 ------------
 
-The second cut was read against the error budget for f0 after one trim, and seven faults were found between the parts. The fixes below are in the circuits, benches and layout. Figures come from the run that the README's results name (``HOME= .ci/run`` in a clean clone of commit ff9cafe, which ran ``signoff run`` on signoff/biquad.toml and signoff/core.toml), with the core extracted and the other blocks as schematics, unless another run is named. Drift figures come from ``signoff sim signoff/biquad.toml ac`` with ``--at`` on the same commit, and the corner-closing runs from ``make corners`` on it. Block runs name their bench and commit. Each repair had at most three recorded attempts, which the notes under design failures keep.
+The second cut was read against the error budget for f0 after one trim, and seven faults were found between the parts. The fixes below are in the circuits, benches and layout. Figures come from the clean-clone CI run on commit ff9cafe (``HOME= .ci/run``, which ran ``signoff run`` on signoff/biquad.toml and signoff/core.toml), the second cut before the third round's repairs; the third round and the README give today's, with the core extracted and the other blocks as schematics, unless another run is named. Drift figures come from ``signoff sim signoff/biquad.toml ac`` with ``--at`` on the same commit, and the corner-closing runs from ``make corners`` on it. Block runs name their bench and commit. Each repair had at most three recorded attempts, which the notes under design failures keep.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,70 @@ The model, the counter and its flow
 -----------------------------------
 
 The rows on the Verilog-A model, the counter's own bench and its flow are judged in the same CI run. model_agreement is within -0.10% at every corner (codes 0, 36 and 63), the counter bench and the reset test find no failed check and no unknown output (rows counter_bench and counter_reset), and the counter routes on sky130hd with no DRC violation and a worst slack of 0.411 ns at the slow corner and 0.124 ns at the fast one, both hold (rows flow_violations, flow_slack_slow and flow_slack_fast). Four planted faults are caught: the beta multiplier's start-up device with its gate on the mirror gate in place of the sense node (startup_time), one C2 unit left unconnected in the core's script (the core's lvs), bit 3 of the DAC with 12 extra units in place of 10 (dac_step), and the falling-edge counter's synchroniser clocked on the rising edge (counter_bench).
+
+Third round
+-----------
+
+The third cut was read against the counted-frequency budget, the test mode's start and its mode changes. Its test pair (amplitude loop, two-stage delay path and steering) was built once and run on the schematic core, missed its targets and is not in the design, so the core keeps the second cut's pair with its switched capacitor (design failure note on the third cut's test pair). The squarer, the replica device and the f0 reference at the vin pin are in. Figures come from the run that the README's results name unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 20 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Result now
+   * - R3-1
+     - A fixed zero on C1 cannot follow the stage delay, since w0·τ1 is flat over code while w0·R·C1 is not, so the count would move about ±0.5% over codes 20 to 52.
+     - No zero. The pair's vcm-side current passes through a copy of stage a's fold and then of stage b's output cascode, biased from the code's current, so τt follows τ1 + τ2.
+     - A block run printing τ1, τ2 and τt at codes 0, 36 and 63 at tt, slow and fast; the gap table (``make gap``); osc_frequency.
+     - Not in the design. The attempt gave τt against τ1 + τ2 of -2.2 to -3.9% at tt, +8.5 to +21.5% at slow and -3.9 to -28.8% at fast (codes 0, 36, 63), because three PMOS devices in series do not all stay saturated over the corners, and its settled count at tt sat 3.3 to 4.7% below the pin's -90 degree point for a reason not yet found. osc_frequency, with the second cut's pair, reads -21.0 to -2.9% at tt, -10.3 to -1.6% at slow and -37.1 to -5.2% at fast against f0 at the pin, missed (open). The second attempt found the terms behind the offset (vcm and the tail gate moving with v2, and the v1 to v2 coupling) and came within +-1% at tt and fast on the schematic core, but not at slow, nor on the extracted core.
+   * - R3-2
+     - A replica tail cannot hold the pair's conductance at a fixed multiple of gm2 over code and corner.
+     - An amplitude loop sets the pair's tail for 40 mVpp at v2, and the pair's compression still limits each cycle.
+     - The gap table's settled swing at codes 20, 36 and 52 and three corners; osc at codes 0, 16, 48 and 63 at slow and fast (make corners).
+     - Not in the design. The attempt held 46 to 51 mVpp at tt but 63 to 108 mVpp at slow, and at fast it wound up during its hold and stopped code 20. @GAP@
+   * - R3-3
+     - The counted-frequency budget did not close at the plan's 8% excess.
+     - Swing held at 40 mVpp, so compression costs about 0.35% at slow code 20.
+     - osc_frequency at every corner; the gap table's compression column.
+     - Not met, as R3-2. osc_frequency stays open.
+   * - R3-4
+     - A replica's offset swamps a band a few points wide, so a -1 sigma part need not oscillate.
+     - No replica; the loop sets the tail.
+     - osc_start_mismatch (5 samples at tt).
+     - The second cut's pair starts every sample: osc_start_mismatch worst 0.485 us over the five tt samples, whose counts at code 36 run -7.1 to -13.0% from f0, met.
+   * - R3-5
+     - Stage a's offset sits across a weak-inversion pair in test mode and can leave a slow part without excess.
+     - A starting tail with excess at every code, corner and sample, trimmed down by the loop.
+     - osc_start_mismatch; osc at slow code 0 (make corners).
+     - As R3-4 for the samples. Slow code 0 gave no count in the last corner-closing runs (commit ff9cafe), on the open list; not rerun on this circuit.
+   * - R3-6
+     - τt left out the pair's own source node.
+     - The delay run drives the pair's gate and reads its current into v2, so the source node is inside τt.
+     - The delay block run.
+     - Built for the attempt only, as R3-1.
+   * - R3-7
+     - A DC sink left on v2 in normal mode offsets stage b by about 85 mV.
+     - The sink is steered with the current.
+     - ac and hd3 at every corner.
+     - Not in the design. The second cut's pair switches its tail, sink and source off together in normal mode, so no sink is left on v2.
+   * - R3-8
+     - Switching a gate shared with stage b's output cascode kicks it at each test_en edge.
+     - The steering cascodes have gates of their own.
+     - osc (start) at every corner.
+     - Not in the design. The second cut's Msourcec still shares pcas with stage b; osc_start is met at every corner (0.14 to 0.91 us).
+   * - R3-9
+     - The squarer's skewed second inverter becomes an offset at small swing.
+     - Two AC-coupled self-biased stages and a tracking third stage ahead of the output inverter; 32 mVpp at its input gives 49.2 to 49.9% at every corner on its block bench (design failure note on the squarer at the held swing).
+     - osc_duty at every corner; the squarer block bench at 32 and 57 mVpp, 12 and 30 MHz.
+     - osc_duty 49.1 to 49.4% at tt, 47.5 to 48.3% at slow and 48.5 to 49.7% at fast over codes 20, 36 and 52, met, at the second cut's swing of 93 to 436 mVpp. The small swing that the loop would hold is covered by the block bench only.
+   * - R3-10
+     - The power budget left out the test pair biased in both modes and its loop.
+     - Budget of 2.7 mW with them.
+     - power.
+     - power 1.43 mW at tt, met. The second attempt's pair and loop drew about 0.2 mA at tt, over their 0.15 mA line in the budget.
+
+Also repaired in this round, from reading and running the second cut: every cascode and cascode-gate generator of the stages, the DAC and the bias keeps at least 111 mV of VDS - VDSAT at slow and fast, codes 0 and 63, input common mode 0.85 V, except Mgs at slow, code 63 (34 mV; -35 mV at 0.95 V) and Mfoldy at fast, code 63, 0.95 V (25 mV), on the open list (headroom bench, design failure note on cascode headroom). The replica device's filter, which sat near 2 MHz rather than the 350 kHz its comment gave, is gone, and HD2 at slow was separated along the chain (design failure note on the replica filter). C1 and C2 are drawn from one MIM unit, and the stage tails stand either side of the diode they mirror.

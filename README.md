@@ -12,45 +12,45 @@ dhole-biquad is a second-order 20 MHz Butterworth low-pass filter for SKY130 (sk
 
 ## Results
 
-The core is drawn and extracted, and every filter bench simulates its extracted netlist with the other blocks on their schematics. The figures below all come from one run: `HOME= .ci/run` in a clean clone of commit ff9cafe (2026-12-25), which ran `signoff run signoff/biquad.toml`, ending SIGNOFF OPEN, and `signoff run signoff/core.toml`, ending SIGNOFF PASS (zero DRC errors, LVS match, core f0 19.81 MHz at tt at 13.97 uA; 19.89 MHz at the DAC's 14.07 uA, to which the core bench was then set, in `signoff run signoff/core.toml` on commit b4f60c9). The table is printed by `python3 tools/results_table.py` from that run, and the dhole-biquad datasheet under doc comes from the same run. The From column is what the sign-off reports: "schematic" for the analog rows, since the bias, DAC, follower and squarer are not drawn, though the core inside them is extracted.
+The core is drawn and extracted, and every filter bench simulates its extracted netlist with the other blocks on their schematics. f0 is the -90 degree point of v2 against the IP's own vin pin, with the benches' 1 kOhm source in place. The figures below all come from one run: `HOME= bash .ci/run` in a clean clone of commit cc8ece9 (2026-12-25), which ran `signoff run signoff/biquad.toml`, ending SIGNOFF OPEN, and `signoff run signoff/core.toml`, ending SIGNOFF PASS (zero DRC errors, LVS match, core f0 19.967 MHz at tt at the DAC's 14.07 uA). The table is printed by `python3 tools/results_table.py` from that run, and the dhole-biquad datasheet under doc comes from the same run. The From column is what the sign-off reports: "schematic" for the analog rows, since the bias, DAC, follower and squarer are not drawn, though the core inside them is extracted.
 
 | Row | Limit | tt | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | f0_typical | 19.2 to 20.8 MHz | 19.97 |  |  | schematic | met |
-| passband_gain | -3 to 1 dB | -1.791 | -1.668 | -2.029 | schematic | met |
-| peaking | at most 0.5 dB | 0.1406 | 0.009852 | 0.3528 | schematic | met |
-| peaking_mismatch | at most 0.5 dB | 0.2238, worst of 10 samples at tt |  |  | schematic | met |
-| f0_untrimmed | none (MHz) | 19.97 | 16.06 | 24.58 | schematic | reported (stretch row) |
-| f0_trimmed | 19.2 to 20.8 MHz | 20.54 to 21.33 | 19.1 to 20.14 | 23.43 to 24.57 | schematic | missed, open |
-| f3db_trimmed | none (MHz) | 25.33 to 26.22 | 23.16 to 23.91 | 30.31 to 31.24 | schematic | reported (stretch row) |
-| trim_code_spare | 2 to 61 | 40 | 50 | 34 | schematic | met (stretch row) |
-| hd3 | at most -40 dBc | -83.76 | -68.79 | -72.95 | schematic | met |
-| hd3_stretch | at most -46 dBc | -83.76 | -68.79 | -72.95 | schematic | met (stretch row) |
-| follower_saturation | at least 0 mV | 184.9 | 272.5 | 74.03 | schematic | met |
-| noise | at most 200 uVrms | 154.2 | 141 | 163.7 | schematic | met |
-| power | at most 3 mW | 1.469 |  |  | schematic | met |
-| stability | at most 10 % | 7.666 | 6.141 | 9.735 | schematic | met |
-| startup_time | at most 5 us | 2.063 | 1.507 | 2.203 | schematic | met |
-| startup_current | at least 2 uA | 5.905 | 3.957 | 8.461 | schematic | met |
-| osc_start | at most 2 us | 0.4213 to 0.4721 | 0.6761 to 0.7099 | 0.3236 to 1.14 | schematic | met |
-| osc_start_mismatch | at most 2 us | 1.031, worst of 5 samples at tt |  |  | schematic | met |
-| osc_frequency | -2 to 2 % | -25.78 to 0.1639 | -10.9 to 1.265 | -48.21 to -2.171 | schematic | missed, open |
-| model_agreement | -2 to 2 % | -0.06689 to -0.04042 | -0.0357 to -0.02687 | -0.104 to -0.06946 | schematic | met |
-| dac_span_low | at least 30 % | 44.12 | 47.13 | 41.49 | schematic | met |
-| dac_span_high | at least 30 % | 39.63 | 47.63 | 31.54 | schematic | met |
-| dac_step | at most 2 % | 1.803 | 1.94 | 1.74 | schematic | met |
-| dac_step_mismatch | at most 2 % | 1.961, worst of 10 samples at tt |  |  | schematic | met |
+| passband_gain | -3 to 1 dB | -1.763 | -1.625 | -2.005 | schematic | met |
+| peaking | at most 0.5 dB | 0.07571 | 0.02053 | 0.2018 | schematic | met |
+| peaking_mismatch | at most 0.5 dB | 0.1331, worst of 10 samples at tt |  |  | schematic | met |
+| f0_untrimmed | none (MHz) | 19.97 | 16.02 | 24.54 | schematic | reported (stretch row) |
+| f0_trimmed | 19.2 to 20.8 MHz | 20.87 to 21.75 | 19.68 to 20.75 | 23.21 to 24.36 | schematic | missed, open |
+| f3db_trimmed | none (MHz) | 24.29 to 24.81 | 22.27 to 22.85 | 28.21 to 28.75 | schematic | reported (stretch row) |
+| trim_code_spare | 2 to 61 | 41 | 52 | 33 | schematic | met (stretch row) |
+| hd3 | at most -40 dBc | -83.81 | -66.28 | -74.44 | schematic | met |
+| hd3_stretch | at most -46 dBc | -83.81 | -66.28 | -74.44 | schematic | met (stretch row) |
+| follower_saturation | at least 0 mV | 184.5 | 272.2 | 74.06 | schematic | met |
+| noise | at most 200 uVrms | 149.3 | 135.5 | 158.8 | schematic | met |
+| power | at most 3 mW | 1.43 |  |  | schematic | met |
+| stability | at most 10 % | 6.937 | 5.713 | 8.677 | schematic | met |
+| startup_time | at most 5 us | 2.086 | 1.51 | 2.232 | schematic | met |
+| startup_current | at least 2 uA | 5.906 | 3.956 | 8.453 | schematic | met |
+| osc_start | at most 2 us | 0.1711 to 0.2002 | 0.2186 to 0.9126 | 0.1384 to 0.1566 | schematic | met |
+| osc_start_mismatch | at most 2 us | 0.4846, worst of 5 samples at tt |  |  | schematic | met |
+| osc_frequency | -2 to 2 % | -20.95 to -2.895 | -10.33 to -1.583 | -37.08 to -5.201 | schematic | missed, open |
+| model_agreement | -2 to 2 % | -0.1773 to -0.1434 | -0.09225 to -0.05315 | -0.2828 to -0.2402 | schematic | met |
+| dac_span_low | at least 30 % | 43.93 | 47 | 41.35 | schematic | met |
+| dac_span_high | at least 30 % | 39.71 | 47.34 | 32.89 | schematic | met |
+| dac_step | at most 2 % | 1.798 | 1.933 | 1.706 | schematic | met |
+| dac_step_mismatch | at most 2 % | 1.906, worst of 10 samples at tt |  |  | schematic | met |
 | counter_bench | at most 0 | 0 |  |  | configured | met |
 | counter_reset | at most 0 | 0 |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  | configured | met |
 | flow_slack_slow | at least 0 ns | 0.4109 |  |  | configured | met |
 | flow_slack_fast | at least 0 ns | 0.124 |  |  | configured | met |
-| osc_duty | 45 to 55 % | 46.47 to 49.21 | 52.04 to 54.48 | 45.8 to 49.35 | schematic | met |
-| trim_prediction | -0.4 to 0.4 % | -5.78 | 0.6344 | -16.72 | schematic | missed, open |
-| trim_reach_high | at least 20 MHz | 24.58, worst of 10 samples at slow |  |  | schematic | met |
-| trim_reach_low | at most 20 MHz | 16.65, worst of 10 samples at fast |  |  | schematic | met |
+| osc_duty | 45 to 55 % | 49.13 to 49.41 | 47.52 to 48.34 | 48.48 to 49.68 | schematic | met |
+| trim_prediction | -0.4 to 0.4 % | -6.825 | -1.15 | -16.31 | schematic | missed, open |
+| trim_reach_high | at least 20 MHz | 23.98, worst of 10 samples at slow |  |  | schematic | met |
+| trim_reach_low | at most 20 MHz | 15.73, worst of 10 samples at fast |  |  | schematic | met |
 
-Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim, the counted frequency and the trim's prediction miss, from one cause (the count in test mode runs below f0 by an amount that follows the code and the corner), and stand on the open list, signoff/pending, with the second cut's repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run `make test` took 949 s on 8 cores; the longest benches were osc (565 s) and trim (543 s). A second clean-clone run, on commit 8058e49 (the same circuits and benches, with ngspice's messages kept apart from the printed figures), printed the same table to the last digit; `make test` took 2375 s there, and .ci/run 39.6 minutes, on the same 8-core machine kind, where plain decks whose sources had not changed (step, ac, hd3) and the OpenROAD flow each ran 2 to 3.6 times longer than on ff9cafe, which points to a slower machine rather than to the change (no run separated the two further).
+Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim misses at tt and fast (slow now stays inside the limit), and the counted frequency and the trim's prediction miss at every corner, from one cause: the test-mode oscillation grows until the stages compress, so the count runs below f0 by an amount that follows the code and the corner. They stand on the open list, signoff/pending, with the third cut's test pair (built twice, not yet in the design), the repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run unit tests reported 81 passed, `make test` took 1278 s and the whole .ci/run 1281 s (21 minutes) on 8 cores, with another simulation sharing the machine for part of it; the longest benches were osc (753 s) and trim (668 s).
 
 ## Using it
 
@@ -80,8 +80,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 | rtl | freq_counter and its d_cosim wrapper |
 | flow | the counter's OpenROAD-flow-scripts configuration, constraints and run script |
 | benches | ngspice decks and the Tcl benches (osc, trim, reach, model, counter) that signoff runs; benches/counter holds the counter's testbench and reset test, benches/blocks the block benches |
-| meas | Python measurements on ngspice raw files (f0, peaking, -3 dB, HD3, noise contributions) |
+| meas | Python measurements on ngspice raw files (f0 against the pin and the source, peaking, -3 dB, HD3, noise contributions, the test mode's small-swing and settled frequency) |
 | tests | tests of the measurements, with their cases in tests/cases |
 | signoff | the specification's locked rows; biquad.toml (the filter, with our own rows and faults), circuit.toml (cells and benches, shared with corners.toml for the crossings), core.toml (the drawn core: DRC, LVS, extraction and its f0); the planted faults and the open list |
 | doc | the datasheet and its plots, the design review table, the corner-closing runs, the trim on the model and the notes on design failures |
-| tools | generators of the datasheet's tables (results_table.py, datasheet_figures.py) and plots (plot_response.py, plot_testmode.py, plot_model.py, with figure.py for their shared arguments and saving, and layout_png.py), run by hand after a signoff run (the plots need matplotlib, which CI neither installs nor runs); corners.tcl and trim_sweep.tcl, run by `make corners` and `make trim-sweep` |
+| tools | generators of the datasheet's tables (results_table.py, datasheet_figures.py) and plots (plot_response.py, plot_testmode.py, plot_model.py, with figure.py for their shared arguments and saving, and layout_png.py), run by hand after a signoff run (the plots need matplotlib, which CI neither installs nor runs); corners.tcl, gap.tcl and trim_sweep.tcl, run by `make corners`, `make gap` and `make trim-sweep` |

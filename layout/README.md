@@ -8,7 +8,7 @@
 
 The transistors stand in two rows that face one routing channel, the PMOS row above it and the NMOS row below. Each device brings its drain and source out on m2 bars on the channel side of its guard ring and its gate on an m2 bar on the far side, and its ring contact on a small m2 pad beside the ring. From every pin an m3 stub runs straight into the channel, to one m4 track per net. The script finds a column for each stub that keeps the m3 spacing, and widens a device's bars where it cannot. The PMOS row sits in one n-well at vdd, and every p-tap ring is vss, so vss is the only net that taps the substrate.
 
-Left to right, the rows hold the test-mode logic and input gates, the test pair, stage a, the test pair's two drivers of v2 (Msourcec and Msink) and stage b (mirrored). The devices that drive v1 and v2 therefore meet near the middle, above the capacitor array. Rdelay and Rrep are snakes in the PMOS row outside the well, where both of their ends face the channel. The input followers of each stage (Mcmp, Mcmn) have their body at nc, so they keep their own well with 1.5 um more space on either side.
+Left to right, the rows hold the test-mode logic and input gates, the bias diode with both stages' tails on either side of it, the test pair, stage a, the test pair's two drivers of v2 (Msourcec and Msink) and stage b (mirrored). The devices that drive v1 and v2 therefore meet near the middle, above the capacitor array. Rdelay is a snake in the PMOS row outside the well, where both of its ends face the channel. The input followers of each stage (Mcmp, Mcmn) have their body at nc, so they keep their own well with 1.5 um more space on either side.
 
 The capacitors lie below the NMOS row on one m3 sheet at vss, which is tied to the vss track by m4 straps across the NMOS row. Every top plate reaches its track on an m5 strap.
 
@@ -16,14 +16,14 @@ The capacitors lie below the NMOS row on one m3 sheet at vss, which is tied to t
 
 Each stage's main pair (M1, M2) and cross-coupled pair (M3, M4) is split in halves placed A B B A, with a dummy finger at each end, so both devices of a pair share one centroid. Dummies have every terminal at vss (vdd in the PMOS row) and drop out of LVS.
 
-C1 (8 units) and C2 (4 units) are interleaved in one array of 2 by 6 units inside a ring of dummies of the C1 size:
+C1 (18 units) and C2 (6 units) are drawn from one 9.42 um MIM unit and interleaved in one array of 2 by 12 units inside a ring of dummies of the same size:
 
 ```
-A B A A B A
-A A B B A A
+A B A A A B A A A A B A
+A A B A A A B A A B A A
 ```
 
-A is C1 and B is C2, and both centroids are at the array's centre. Each column carries one m5 strap for v1 and one for v2, and a unit has its via only to the strap of its own net. Dummy units have the top plate bridged to their own bottom plate.
+A is C1 and B is C2, three B units to a row, and both centroids are at the array's centre, so Q is a ratio of like units. The stage tails (Mtail and Mtailx of each stage) stand either side of the core's bias diode Mdiode, which they mirror, rather than in their stages' groups. Each column carries one m5 strap for v1 and one for v2, and a unit has its via only to the strap of its own net. Dummy units have the top plate bridged to their own bottom plate.
 
 ## V1 and V2
 
@@ -31,12 +31,12 @@ The v1 and v2 tracks are 3.6 um wide with 2 um of space on either side, the drai
 
 | Node | Worst drain | Resistance | Largest parts |
 |---|---|---|---|
-| v1 | stage a, Mfoldy | 2.39 Ohm | strap 0.87, stub 0.62, drain bar 0.45 |
-| v2 | test pair, Msink | 2.57 Ohm | strap 0.81, drain bar 0.69, stub 0.54 |
+| v1 | stage a, Mfoldy | 2.46 Ohm | strap 0.87, drain bar 0.55, stub 0.55 |
+| v2 | stage b, Mfoldy | 2.79 Ohm | strap 0.81, stub 0.68, drain bar 0.56 |
 
-Extraction is C only, and these stay below 5 Ohm. They come from `make layout` at the commit that last changed this file, on the stage of commit 24a1720.
+Extraction is C only, and these stay below 5 Ohm. They come from `make layout` on the circuits of commit c85087a.
 
-The extracted netlist of the same run puts 471 fF on v1 and 514 fF on v2 beside the MIM devices (v1 to vss 296 fF, v2 to vss 231 fF, v1 to v2 68 fF). Of that, 144 fF and 55 fF are the coupling that Magic extracts between the plates of the units themselves. The C1 and C2 units (14 um and 12.15 um) are sized so that units and wiring add up to the capacitance that the block list held before the core was drawn.
+The extracted netlist of the same run puts 667 fF on v1 and 576 fF on v2 beside the MIM devices (v1 to vss 420 fF, v2 to vss 252 fF, v1 to v2 88 fF), more than with the earlier 2 by 6 array, since the array's straps and the coupling between its plates grew with it. The unit is sized so that units, wiring and device loads put f0 at code 36 at 20 MHz at the vin pin at tt.
 
 ## Ports
 
@@ -50,10 +50,10 @@ Every port is a label on its m4 track in the top cell.
 
 ## Checks
 
-`signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 14.07 uA into ibias, the DAC's output at code 36 at tt (bias and DAC deck of the corner-closing runs on commit ff9cafe), and prints f0 of the normal mode: 19.89 MHz at tt (`signoff run signoff/core.toml` on commit b4f60c9). The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
+`signoff run signoff/core.toml` runs Magic's full DRC and the kit's KLayout deck, LVS with netgen, extraction (C only) and the core bench (benches/core.sp), which feeds 14.07 uA into ibias, the DAC's output at code 36 at tt (bias and DAC deck of the corner-closing runs on commit ff9cafe), and prints f0 of the normal mode against the core's vin pin: 19.967 MHz at tt (`signoff run signoff/core.toml` in the clean-clone CI run on commit cc8ece9). The fault signoff/faults/core_c2_unit_open.patch leaves one C2 unit off its strap, and LVS must catch it.
 
-The channel holds about 70 tracks, and the rows are not folded, so the core is about 772 um by 198 um. Folding the rows would shorten the tracks and the v2 wiring.
+The channel holds about 70 tracks, and the rows are not folded, so the core is about 851 um by 194 um. Folding the rows would shorten the tracks and the v2 wiring.
 
 ## Extraction for simulation
 
-`extract.tcl` extracts the flattened core from build/core.gds in Magic, capacitance only, as the sign-off does, and writes build/core_extracted.spice, which the filter's benches simulate. Magic gives one device a finger, 753 in all, which makes a test-mode count take about 12 minutes of CPU. The script merges the fingers that share gate, bulk, drain-source pair and size into one device with their total width as nf fingers, as the schematic writes them, and sums their junction areas and perimeters. That leaves 88 transistors beside the MIM units and all 562 wiring capacitors. On the tt corner at code 36 the ac bench gives 19.983 MHz on both netlists, and the osc count reads 236 on both, in 2.5 minutes instead of 12 (`signoff sim` of ac and osc, tt, commit de60908). One case differs. At the fast corner, code 20, the test pair is so strong that the oscillation sits on the edge between a large relaxation and a latch: the finger-by-finger netlist relaxes and counts 47.1% below f0, while the merged one latches v2 at 1.5 V and never counts (`signoff sim` of osc at fast, code 20, on commit 736cdd8 with and without the `extracted` key). With the DAC's larger units (commit 58cca60) the merged netlist relaxes too, at 49.5% below f0. The case sits on that edge in either netlist, so it misses in both, and the open list carries it.
+`extract.tcl` extracts the flattened core from build/core.gds in Magic, capacitance only, as the sign-off does, and writes build/core_extracted.spice, which the filter's benches simulate. Magic gives one device a finger (753 at commit de60908), which made a test-mode count take about 12 minutes of CPU. The script merges the fingers that share gate, bulk, drain-source pair and size into one device with their total width as nf fingers, as the schematic writes them, and sums their junction areas and perimeters. That leaves 88 transistors beside the MIM units and the wiring capacitors. On the tt corner at code 36 the ac bench gives 19.983 MHz on both netlists, and the osc count reads 236 on both, in 2.5 minutes instead of 12 (`signoff sim` of ac and osc, tt, commit de60908). One case differs. At the fast corner, code 20, the test pair is so strong that the oscillation sits on the edge between a large relaxation and a latch: the finger-by-finger netlist relaxes and counts 47.1% below f0, while the merged one latches v2 at 1.5 V and never counts (`signoff sim` of osc at fast, code 20, on commit 736cdd8 with and without the `extracted` key). With the DAC's larger units (commit 58cca60) the merged netlist relaxes too, at 49.5% below f0. The case sits on that edge in either netlist, so it misses in both, and the open list carries it.
