@@ -187,7 +187,7 @@ The third cut was read against the counted-frequency budget, the test mode's sta
      - A replica tail cannot hold the pair's conductance at a fixed multiple of gm2 over code and corner.
      - An amplitude loop sets the pair's tail for 40 mVpp at v2, and the pair's compression still limits each cycle.
      - The gap table's settled swing at codes 20, 36 and 52 and three corners; osc at codes 0, 16, 48 and 63 at slow and fast (make corners).
-     - Not in the design. The attempt held 46 to 51 mVpp at tt but 63 to 108 mVpp at slow, and at fast it wound up during its hold and stopped code 20. @GAP@
+     - Not in the design. The attempt held 46 to 51 mVpp at tt but 63 to 108 mVpp at slow, and at fast it wound up during its hold and stopped code 20. With the second cut's pair the gap table (``make gap``, the test-mode gap beside this review) gives settled swings of 195 to 264 mVpp at tt, 94 to 160 mVpp at slow and 314 to 437 mVpp at fast (codes 52 to 20), and no small-swing figure, since the kick starts the oscillation above 20 mVpp.
    * - R3-3
      - The counted-frequency budget did not close at the plan's 8% excess.
      - Swing held at 40 mVpp, so compression costs about 0.35% at slow code 20.
