@@ -47,10 +47,10 @@ def rising_cycles(time, signal, hysteresis):
         share = (level - signal[before]) / (signal[index] - signal[before])
         crossings.append(time[before] + share * (time[index] - time[before]))
         swings.append(signal[high] - signal[low])
+    if len(crossings) < 2:
+        return np.empty(0), np.empty(0), np.empty(0)
     crossings = np.array(crossings)
     swings = np.array(swings)
-    if len(crossings) < 2:
-        return crossings, crossings, swings
     return crossings[:-1], np.diff(crossings), 0.5 * (swings[:-1] + swings[1:])
 
 
