@@ -73,7 +73,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l1_C1_0 lab=v1}
 C {lab_pin.sym} 0 290 0 0 {name=l2_C1_0 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} -60 320 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 260 0 0 {name=C1_1
 W=9.42
 L=9.42
@@ -82,7 +82,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 230 0 0 {name=l1_C1_1 lab=v1}
 C {lab_pin.sym} 480 290 0 0 {name=l2_C1_1 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 420 320 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 260 0 0 {name=C1_2
 W=9.42
 L=9.42
@@ -91,7 +91,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 230 0 0 {name=l1_C1_2 lab=v1}
 C {lab_pin.sym} 960 290 0 0 {name=l2_C1_2 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 900 320 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 900 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 260 0 0 {name=C1_3
 W=9.42
 L=9.42
@@ -100,7 +100,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 230 0 0 {name=l1_C1_3 lab=v1}
 C {lab_pin.sym} 1440 290 0 0 {name=l2_C1_3 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1380 320 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1380 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 260 0 0 {name=C1_4
 W=9.42
 L=9.42
@@ -109,7 +109,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1920 230 0 0 {name=l1_C1_4 lab=v1}
 C {lab_pin.sym} 1920 290 0 0 {name=l2_C1_4 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1860 320 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C1_5
 W=9.42
 L=9.42
@@ -118,7 +118,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l1_C1_5 lab=v1}
 C {lab_pin.sym} 0 550 0 0 {name=l2_C1_5 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} -60 580 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 520 0 0 {name=C1_6
 W=9.42
 L=9.42
@@ -127,7 +127,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 490 0 0 {name=l1_C1_6 lab=v1}
 C {lab_pin.sym} 480 550 0 0 {name=l2_C1_6 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 420 580 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 420 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=C1_7
 W=9.42
 L=9.42
@@ -136,7 +136,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 0 {name=l1_C1_7 lab=v1}
 C {lab_pin.sym} 960 550 0 0 {name=l2_C1_7 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 900 580 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 900 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 520 0 0 {name=C1_8
 W=9.42
 L=9.42
@@ -145,7 +145,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 490 0 0 {name=l1_C1_8 lab=v1}
 C {lab_pin.sym} 1440 550 0 0 {name=l2_C1_8 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1380 580 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1380 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 520 0 0 {name=C1_9
 W=9.42
 L=9.42
@@ -154,7 +154,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1920 490 0 0 {name=l1_C1_9 lab=v1}
 C {lab_pin.sym} 1920 550 0 0 {name=l2_C1_9 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1860 580 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=C1_10
 W=9.42
 L=9.42
@@ -163,7 +163,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l1_C1_10 lab=v1}
 C {lab_pin.sym} 0 810 0 0 {name=l2_C1_10 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} -60 840 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 780 0 0 {name=C1_11
 W=9.42
 L=9.42
@@ -172,7 +172,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 750 0 0 {name=l1_C1_11 lab=v1}
 C {lab_pin.sym} 480 810 0 0 {name=l2_C1_11 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 420 840 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 780 0 0 {name=C1_12
 W=9.42
 L=9.42
@@ -181,7 +181,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 750 0 0 {name=l1_C1_12 lab=v1}
 C {lab_pin.sym} 960 810 0 0 {name=l2_C1_12 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 900 840 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 900 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=C1_13
 W=9.42
 L=9.42
@@ -190,7 +190,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=l1_C1_13 lab=v1}
 C {lab_pin.sym} 1440 810 0 0 {name=l2_C1_13 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1380 840 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1380 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 780 0 0 {name=C1_14
 W=9.42
 L=9.42
@@ -199,7 +199,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1920 750 0 0 {name=l1_C1_14 lab=v1}
 C {lab_pin.sym} 1920 810 0 0 {name=l2_C1_14 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 1860 840 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 1860 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C1_15
 W=9.42
 L=9.42
@@ -208,7 +208,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l1_C1_15 lab=v1}
 C {lab_pin.sym} 0 1070 0 0 {name=l2_C1_15 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} -60 1100 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} -60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1040 0 0 {name=C1_16
 W=9.42
 L=9.42
@@ -217,7 +217,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 1010 0 0 {name=l1_C1_16 lab=v1}
 C {lab_pin.sym} 480 1070 0 0 {name=l2_C1_16 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 420 1100 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 420 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1040 0 0 {name=C1_17
 W=9.42
 L=9.42
@@ -226,7 +226,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 1010 0 0 {name=l1_C1_17 lab=v1}
 C {lab_pin.sym} 960 1070 0 0 {name=l2_C1_17 lab=vss}
-T {C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's} 900 1100 0 0 0.2 0.2 {}
+T {C1 unit, sized with the wiring for 20 MHz at the vin pin} 900 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1040 0 0 {name=C2_0
 W=9.42
 L=9.42
@@ -235,7 +235,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 1010 0 0 {name=l1_C2_0 lab=v2}
 C {lab_pin.sym} 1440 1070 0 0 {name=l2_C2_0 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} 1380 1100 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} 1380 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1040 0 0 {name=C2_1
 W=9.42
 L=9.42
@@ -244,7 +244,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1920 1010 0 0 {name=l1_C2_1 lab=v2}
 C {lab_pin.sym} 1920 1070 0 0 {name=l2_C2_1 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} 1860 1100 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} 1860 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C2_2
 W=9.42
 L=9.42
@@ -253,7 +253,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l1_C2_2 lab=v2}
 C {lab_pin.sym} 0 1330 0 0 {name=l2_C2_2 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} -60 1360 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} -60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1300 0 0 {name=C2_3
 W=9.42
 L=9.42
@@ -262,7 +262,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 480 1270 0 0 {name=l1_C2_3 lab=v2}
 C {lab_pin.sym} 480 1330 0 0 {name=l2_C2_3 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} 420 1360 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} 420 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1300 0 0 {name=C2_4
 W=9.42
 L=9.42
@@ -271,7 +271,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 960 1270 0 0 {name=l1_C2_4 lab=v2}
 C {lab_pin.sym} 960 1330 0 0 {name=l2_C2_4 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} 900 1360 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} 900 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1300 0 0 {name=C2_5
 W=9.42
 L=9.42
@@ -280,7 +280,7 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {lab_pin.sym} 1440 1270 0 0 {name=l1_C2_5 lab=v2}
 C {lab_pin.sym} 1440 1330 0 0 {name=l2_C2_5 lab=vss}
-T {C2 unit, the same as C1's, so Q is a ratio of like units} 1380 1360 0 0 0.2 0.2 {}
+T {C2 unit, the same cell as C1's} 1380 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=Cvcm_0
 W=15
 L=15

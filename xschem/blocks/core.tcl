@@ -18,30 +18,13 @@ sub xb ota_stage {inp v1 inn v2 out v2 nbias ibias pcas pcas_b ncas ncas_b vdd v
 sub xt test_pair {v2 v2 vcm vcm nbias ibias pcas pcas_b en dly en_b dly_b vdd vdd vss vss} "test pair"
 
 # integrating capacitors
-mim C1_0 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_1 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_2 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_3 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_4 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_5 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_6 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_7 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_8 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_9 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_10 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_11 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_12 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_13 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_14 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_15 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_16 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C1_17 {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit; eighteen against C2's six, since the stage delays raise Q above the ratio's"
-mim C2_0 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
-mim C2_1 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
-mim C2_2 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
-mim C2_3 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
-mim C2_4 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
-mim C2_5 {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same as C1's, so Q is a ratio of like units"
+# one MIM unit for both, eighteen against six, since the stage delays raise Q above the ratio's
+for {set unit 0} {$unit < 18} {incr unit} {
+    mim C1_$unit {c0 v1 c1 vss} {W 9.42 L 9.42 MF 1} "C1 unit, sized with the wiring for 20 MHz at the vin pin"
+}
+for {set unit 0} {$unit < 6} {incr unit} {
+    mim C2_$unit {c0 v2 c1 vss} {W 9.42 L 9.42 MF 1} "C2 unit, the same cell as C1's"
+}
 mim Cvcm_0 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_1 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
 mim Cvcm_2 {c0 vcm c1 vss} {W 15 L 15 MF 1} "vcm decoupling, holds vi in test mode"
