@@ -112,7 +112,7 @@ Each figure is against the same process at 27 C and 1.8 V (or at the corner's ow
 
 ## f0 at the pin and behind a source
 
-f0 is the -90 degree point of v2 against the IP's own vin pin. The pin carries the input transmission gate, stage a's input pair behind it and the replica device, about 0.34 pF to ground, so a source resistance R lags the pin by atan(2π·f·R·Cin), and the -90 degree point seen from the source sits lower by about 0.71·2π·f0·R·Cin. The sign-off benches drive the pin through 1 kOhm and print both:
+f0 is the -90 degree point of v2 against the IP's own vin pin. The pin carries the input transmission gate, stage a's input pair behind it and the replica device, about 0.34 pF to ground, so a source resistance R lags the pin by atan(2π·f·R·Cin), and the -90 degree point seen from the source sits lower by a fraction of about 0.71·2π·f0·R·Cin (3% at 1 kOhm). The sign-off benches drive the pin through 1 kOhm and print both:
 
 | Corner | f0 at the vin pin | f0 behind 1 kOhm | Input capacitance |
 |---|---|---|---|
@@ -131,7 +131,7 @@ Equation (2) of the single-OTA biquad paper gives f0 = sqrt(Gm1·Gm2/(C1·C2))/2
 | v1 | 3.347 pF | 0.667 pF | 0.042 pF | 4.055 pF |
 | v2 | 1.326 pF | 0.576 pF | 0.204 pF | 2.106 pF |
 
-Gm1 is 376.1 uS and Gm2 378.5 uS at the DAC's code-36 current, and equation (2) gives 20.547 MHz, against 19.965 MHz measured at the pin. The measured point sits 2.8% lower, which a delay of about 0.33 ns in stage a's current would explain by the architecture's w0/sqrt(1 + 1.41·w0·τ1). The model bench's pole fits give 0.70 ns for stage a and 0.46 ns for stage b, which by the same formula would give 19.35 MHz. Those fits also carry the v1 to v2 coupling and the stages' output conductance, and the two figures are not reconciled here. The values are from the model bench of the CI run on commit cc8ece9, which takes them from the transistors' three-port admittances at the anchor codes (printed by `python3 tools/datasheet_figures.py`).
+Gm1 is 376.1 uS and Gm2 378.5 uS at the DAC's code-36 current, and equation (2) gives 20.547 MHz, against 19.965 MHz measured at the pin. The measured point sits 2.8% lower, which a delay of about 0.33 ns in stage a's current would explain to first order, since such a delay puts the -90 degree point at w0/sqrt(1 + 1.41·w0·τ1) when Gm2/C2 is 1.41·w0, as it is here. The model bench's pole fits give 0.70 ns for stage a and 0.46 ns for stage b, which by the same formula would give 19.35 MHz. Those fits also carry the v1 to v2 coupling and the stages' output conductance, and the two figures are not reconciled here. The values are from the model bench of the CI run on commit cc8ece9, which takes them from the transistors' three-port admittances at the anchor codes (printed by `python3 tools/datasheet_figures.py`).
 
 ## Frequency response
 
