@@ -202,7 +202,7 @@ The third cut was read against the counted-frequency budget, the test mode's sta
      - Stage a's offset sits across a weak-inversion pair in test mode and can leave a slow part without excess.
      - A starting tail with excess at every code, corner and sample, trimmed down by the loop.
      - osc_start_mismatch; osc at slow code 0 (make corners).
-     - As R3-4 for the samples. Slow code 0 gave no count in the last corner-closing runs (commit ff9cafe), on the open list; not rerun on this circuit.
+     - As R3-4 for the samples. Code 0 gives no count at slow or fast (corner-closing runs on commit 5d4b43a), on the open list.
    * - R3-6
      - τt left out the pair's own source node.
      - The delay run drives the pair's gate and reads its current into v2, so the source node is inside τt.
