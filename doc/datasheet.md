@@ -172,7 +172,7 @@ The trim misses at tt and fast. The fit needs the two counts to sit at the -90 d
 
 ### Trim on the model
 
-The same procedure runs on the Verilog-A model's 64-code sweep for targets from 16 to 24 MHz at each corner (`make trim-sweep`, written to the trim on the model beside this datasheet). There a count stands for the model's -90 degree f0, rounded down to whole clk_out edges, so the count's own gap is left out and the fit law and the code step are seen alone. For the 20 MHz target the prediction is within -0.18% (tt), -0.39% (slow) and -0.25% (fast) of the model's f0 at the chosen code, and the chosen code is within 0.22, 0.52 and 0.09% of 20 MHz. Over all targets from 16 to 24 MHz the chosen code lands within 1.00% (tt), 1.25% (slow) and 0.95% (fast) of the target, about half of one code step, but the prediction itself misses the model's f0 by up to -0.54% at tt, -0.53% at slow and +1.04% at fast (fast at 16 MHz, six codes from the end), where the square-root law is furthest from the stage's gm. The sweep ran on the circuit of commit ff9cafe at each corner's own supply and temperature, not the tester's 27 C and 1.8 V.
+The same procedure runs on the Verilog-A model's 64-code sweep for targets from 16 to 24 MHz at each corner (`make trim-sweep`, written to the trim on the model beside this datasheet). There a count stands for the model's -90 degree f0, rounded down to whole clk_out edges, so the count's own gap is left out and the fit law and the code step are seen alone. For the 20 MHz target the prediction is within -0.10% (tt), -0.06% (slow) and -0.50% (fast) of the model's f0 at the chosen code, and the chosen code is within -0.45, +0.70 and +0.92% of 20 MHz. Over the targets that the codes reach, the chosen code lands within 1.15% (tt), 0.92% (slow) and 0.92% (fast) of the target, about half of one code step, and the prediction misses the model's f0 by at most -0.52% at tt, -0.35% at slow and -0.50% at fast. At slow the top code reaches 23.08 MHz, so the 23.5 and 24 MHz targets end 1.8 and 3.8% low. The sweep ran on the circuits of commit d36bc11 at each corner's own supply and temperature, not the tester's 27 C and 1.8 V, and the model takes f0 against the 1 kOhm source.
 
 ## f0 against code
 
