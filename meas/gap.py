@@ -9,6 +9,7 @@ from .figures import MeasurementError, read_transient, run
 
 LEAST_SMALL_CYCLES = 3
 LEAST_SETTLED_CYCLES = 10
+SMALL_VPP = (1e-3, 10e-3)
 
 
 def turning_points(signal, hysteresis):
@@ -54,7 +55,7 @@ def rising_cycles(time, signal, hysteresis):
     return crossings[:-1], np.diff(crossings), 0.5 * (swings[:-1] + swings[1:])
 
 
-def gap_figures(time, signal, enable, settle_from, settle_to, small_low=1e-3, small_high=10e-3, hysteresis=2e-4):
+def gap_figures(time, signal, enable, settle_from, settle_to, small_low=SMALL_VPP[0], small_high=SMALL_VPP[1], hysteresis=2e-4):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if len(time) < 4 or np.any(np.diff(time) <= 0):
@@ -90,7 +91,7 @@ def gap_figures(time, signal, enable, settle_from, settle_to, small_low=1e-3, sm
     }
 
 
-def measure_file(path, node, enable, settle_from, settle_to, small=(1e-3, 10e-3)):
+def measure_file(path, node, enable, settle_from, settle_to, small=SMALL_VPP):
     plot = read_transient(path)
     return gap_figures(plot.scale, plot.vector(node), enable, settle_from, settle_to, *small)
 
@@ -102,7 +103,7 @@ def main(argv=None):
     parser.add_argument("--enable", type=float, required=True, help="time test_en rises, s")
     parser.add_argument("--settled", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
                         help="window of the settled oscillation, s")
-    parser.add_argument("--small", type=float, nargs=2, default=(1e-3, 10e-3), metavar=("LOW", "HIGH"),
+    parser.add_argument("--small", type=float, nargs=2, default=SMALL_VPP, metavar=("LOW", "HIGH"),
                         help="peak-to-peak swings of the small-swing cycles, V")
     arguments = parser.parse_args(argv)
     return run(

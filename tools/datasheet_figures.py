@@ -123,7 +123,7 @@ def account(run):
     if not (netlist and stages and loads):
         raise SystemExit(f"{path}: no netlist, stage or load line at code 36")
     c1, mim1, c2, mim2, bridge = (float(x) for x in netlist.groups())
-    gm1, gm2, tau1, tau2, gain_in, tau_in = (float(x) for x in stages.groups())
+    gm1, gm2, tau1, tau2 = (float(x) for x in stages.groups()[:4])
     load1, load2 = (float(x) for x in loads.groups())
     node1 = c1 + bridge / 1e3 + load1 / 1e3
     node2 = c2 + bridge / 1e3 + load2 / 1e3
