@@ -50,6 +50,8 @@ The core is drawn and extracted, and every filter bench simulates its extracted 
 | trim_reach_high | at least 20 MHz | 23.98, worst of 10 samples at slow |  |  | schematic | met |
 | trim_reach_low | at most 20 MHz | 15.73, worst of 10 samples at fast |  |  | schematic | met |
 
+startup_time is the bias block's reference current within 2% of its final value, from the start of a 1 us supply ramp; the DAC's output and with it the filter settle later, which no row covers. The power row holds with vin inside its common-mode range: with vin at 0 V and test_en low, as before and after the tester's trim, the input replica device is off and the supply draws many times more (8.74 mA at tt from the power bench with vcm_in=0 on the circuits of commit f8e81b7; the datasheet's trim procedure gives all three corners).
+
 Every normal-mode row, the model's rows, the DAC's, the counter's and the flow's are met at every corner. f0 after trim misses at tt and fast (slow now stays inside the limit), and the counted frequency and the trim's prediction miss at every corner, from one cause: the test-mode oscillation grows until the stages compress, so the count runs below f0 by an amount that follows the code and the corner. They stand on the open list, signoff/pending, with the third cut's test pair (built twice, not yet in the design), the repair targets that are still missed and the corner-closing cases that miss. Nothing of the specification stands there as not built. In that run unit tests reported 81 passed, `make test` took 1278 s and the whole .ci/run 1281 s (21 minutes) on 8 cores, with another simulation sharing the machine for part of it; the longest benches were osc (753 s) and trim (668 s). A second clean-clone run, on commit 6b62f97 (the same circuits, with the C1 and C2 units written as loops in the block list, and the docs), printed the same table to the last digit; there .ci/run took 1051 s (17.5 minutes) on an otherwise idle 8-core machine, with osc at 619 s and trim at 549 s.
 
 ## Using it

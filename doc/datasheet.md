@@ -96,7 +96,7 @@ The sign-off corners are tt (tt models, 1.8 V, 27 C, typical resistors and capac
 
 Every figure in this table comes from one run, the CI run on commit cc8ece9: `HOME= .ci/run` in a clean clone on 2026-12-25, which ran `signoff run signoff/biquad.toml` (ending SIGNOFF OPEN) and `signoff run signoff/core.toml` (SIGNOFF PASS). The table was printed by `python3 tools/results_table.py` from that run's values. tt, slow and fast are the sign-off corners above. A range is given where a bench prints several readings (the osc bench at codes 20, 36 and 52, the trim's five readings over temperature and supply, the model against the transistors at codes 0, 36 and 63), and a mismatch row gives the worst of its fixed-seed samples at tt (10 samples; 5 for osc_start_mismatch).
 
-The From column is what the sign-off reports for each row. It reads "schematic" for every analog row because the bias, DAC, follower and squarer have no layout; inside those runs the core is always its extracted netlist (build/core_extracted.spice, from `make layout`), as the sign-off's note on the run says. The rows model_agreement and dac_* are the Verilog-A model's figures, with its parameters taken at that corner from transistor runs. The counter and flow rows ("configured") are judged at one corner: the counter bench is logic in Icarus Verilog, and the flow reports its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. f0_typical is set at tt only; the other corners are trimmed in f0_trimmed. The noise row is an estimate from .noise integrated over 100 kHz to 40 MHz, since the kit's devices are silent in transient. The rows osc_duty, trim_prediction, trim_reach_high and trim_reach_low are the project's own, beside the specification's.
+The From column is what the sign-off reports for each row. It reads "schematic" for every analog row because the bias, DAC, follower and squarer have no layout; inside those runs the core is always its extracted netlist (build/core_extracted.spice, from `make layout`), as the sign-off's note on the run says. The rows model_agreement and dac_* are the Verilog-A model's figures, with its parameters taken at that corner from transistor runs. The counter and flow rows ("configured") are judged at one corner: the counter bench is logic in Icarus Verilog, and the flow reports its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. f0_typical is set at tt only; the other corners are trimmed in f0_trimmed. The noise row is an estimate from .noise integrated over 100 kHz to 40 MHz, since the kit's devices are silent in transient. The rows osc_duty, trim_prediction, trim_reach_high and trim_reach_low are the project's own, beside the specification's. startup_time is the bias block alone: the time from the start of a 1 us supply ramp until its reference current (Mref's drain current) is within 2% of its final value, and startup_current is that final value. The DAC's output current, and with it the filter, settle later than the reference, and no row covers that.
 
 Three rows miss and stand on the open list (signoff/pending): f0_trimmed, osc_frequency and trim_prediction. All three come from one cause, the count in test mode, described under the trim below. Every other row is met at every corner.
 
@@ -148,9 +148,11 @@ HD2 and HD3 at vout for 100 mVpp at 5 MHz at the nominal code, from the hd3 runs
 The tester trims once, at 27 C and 1.8 V, with vin left at 0 V behind its source:
 
 1. Set the code to 36. Hold rst_n low, then high. Raise test_en; 2.5 us later raise start on the 10 MHz clk_ref. Wait for done (64 clk_ref periods, 6.4 us, then two clk_ref periods) and read count. The oscillation frequency is count / (2 · 6.4 us), since both clk_osc edges are counted.
-2. If that frequency is below the target, count again at code 52, otherwise at code 20.
+2. If that frequency is below the target, count again at code 52, otherwise at code 20. Make the second count as the first: lower test_en, set the new code, and run step 1 again from rst_n, with start 2.5 us after test_en rises. The trim bench makes each count that way, from the settled normal-mode operating point at its code (the code held on the pins from the start, test_en rising from normal mode). A count begun soon after the code changes with test_en still high reads low, since the oscillation's frequency is still moving to its new value. How long the IP needs in normal mode after a code change before test_en rises was not measured.
 3. Fit f0² = A + B·I(code) through the two points, with I(code) = (42/41)^code, the DAC's current table (the square-root law of gm in strong inversion).
 4. Choose the code whose predicted f0 is nearest the target (20 MHz), lower test_en, and hold that code on the static pins.
+
+The power row holds with vin inside its common-mode range. Before test_en rises and after it falls, with vin at 0 V, the input replica device Mrep (its gate is the input node) is off, ibias rises to the supply and the stages run far above their set current: the power bench with vin at 0 V (`signoff sim signoff/biquad.toml power --at vcm_in=0`, on the circuits of commit f8e81b7, each corner at its own supply and temperature) draws 8.74 mA at tt (15.7 mW), 7.73 mA at slow and 9.73 mA at fast, so a supply limit or current screen taken from the power row would reject good parts during the trim.
 
 The trim bench (benches/trim.tcl) runs exactly this with freq_counter acting in ngspice through d_cosim, and then reads f0 at the chosen code at 27 C and 1.8 V and at the four combinations of -40 and 85 C with 1.71 and 1.89 V, so the drift after trim is included.
 
