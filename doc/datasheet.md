@@ -152,7 +152,7 @@ The tester trims once, at 27 C and 1.8 V, with vin left at 0 V behind its source
 3. Fit f0² = A + B·I(code) through the two points, with I(code) = (42/41)^code, the DAC's current table (the square-root law of gm in strong inversion).
 4. Choose the code whose predicted f0 is nearest the target (20 MHz), lower test_en, and hold that code on the static pins.
 
-The power row holds with vin inside its common-mode range. Before test_en rises and after it falls, with vin at 0 V, the input replica device Mrep (its gate is the input node) is off, ibias rises to the supply and the stages run far above their set current: the power bench with vin at 0 V (`signoff sim signoff/biquad.toml power --at vcm_in=0`, on the circuits of commit f8e81b7, each corner at its own supply and temperature) draws 8.74 mA at tt (15.7 mW), 7.73 mA at slow and 9.73 mA at fast, so a supply limit or current screen taken from the power row would reject good parts during the trim.
+The power row holds with vin inside its common-mode range. Before test_en rises and after it falls, with vin at 0 V, the input replica device Mrep (its gate is the input node) is off, ibias rises to the supply and the supply current rises many times over: the power bench with vin at 0 V (`signoff sim signoff/biquad.toml power --at vcm_in=0`, on the circuits of commit f8e81b7, each corner at its own supply and temperature) draws 8.74 mA at tt (15.7 mW), 7.73 mA at slow and 9.73 mA at fast, so a supply limit or current screen taken from the power row would reject good parts during the trim.
 
 The trim bench (benches/trim.tcl) runs exactly this with freq_counter acting in ngspice through d_cosim, and then reads f0 at the chosen code at 27 C and 1.8 V and at the four combinations of -40 and 85 C with 1.71 and 1.89 V, so the drift after trim is included.
 
